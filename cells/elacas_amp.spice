@@ -9,7 +9,7 @@ xcore x vcmx v1 v2 vout vb vb3 vbc vbn tr0 tr1 tr2 tr0_b tr1_b tr2_b vdd vss ela
 
 * stage loads
 XC1 v1 vss sky130_fd_pr__cap_mim_m3_1 W=2  L=2  MF=1 $ 10 fF, the gates carry C1
-XC2 v2 vss sky130_fd_pr__cap_mim_m3_1 W=34 L=34 MF=1 $ 2.3 pF, places zA on p3 with gm3 and slows v2 windup
+XC2 v2 vss sky130_fd_pr__cap_mim_m3_1 W=25.5 L=25.5 MF=1 $ 1.3 pF, puts the 60 ns residual's zero crossing at code 3 at tt
 
 * estimated wire loads
 Cw_x    x    vss 10f

@@ -15,7 +15,7 @@ XM1A    o1d    x      o1t    vss  sky130_fd_pr__nfet_01v8 W=12     L=3     nf=2 
 XM1B    v1     vcmx   o1t    vss  sky130_fd_pr__nfet_01v8 W=12     L=3     nf=2  ad=3.48    as=3.48    pd=25.16   ps=25.16   $ L = 3 for a stage gain near 160
 XM1C    o1d    o1d    vdd    vdd  sky130_fd_pr__pfet_01v8 W=16     L=1     nf=1  ad=4.64    as=4.64    pd=32.58   ps=32.58   $ mirror pole above 300 MHz
 XM1D    v1     o1d    vdd    vdd  sky130_fd_pr__pfet_01v8 W=16     L=1     nf=1  ad=4.64    as=4.64    pd=32.58   ps=32.58  
-XM1T    o1t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=63     L=1     nf=8  ad=18.27   as=18.27   pd=130.64  ps=130.64  $ 21 uA, gm1/C1 sets zB and with it the settling pair
+XM1T    o1t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=94.5   L=1     nf=8  ad=27.4    as=27.4    pd=193.64  ps=193.64 $ 21 uA at 0.22 uA/um, like every tail, for a Vdsat near 55 mV
 
 * -----------------------------------------------------------------------------
 * OTA2, second stage
@@ -24,7 +24,7 @@ XM2A    o2d    v1     o2t    vss  sky130_fd_pr__nfet_01v8 W=12     L=3     nf=2 
 XM2B    v2     vb     o2t    vss  sky130_fd_pr__nfet_01v8 W=12     L=3     nf=2  ad=3.48    as=3.48    pd=25.16   ps=25.16  
 XM2C    o2d    o2d    vdd    vdd  sky130_fd_pr__pfet_01v8 W=16     L=1     nf=1  ad=4.64    as=4.64    pd=32.58   ps=32.58  
 XM2D    v2     o2d    vdd    vdd  sky130_fd_pr__pfet_01v8 W=16     L=1     nf=1  ad=4.64    as=4.64    pd=32.58   ps=32.58  
-XM2T    o2t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=63     L=1     nf=8  ad=18.27   as=18.27   pd=130.64  ps=130.64 
+XM2T    o2t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=94.5   L=1     nf=8  ad=27.4    as=27.4    pd=193.64  ps=193.64
 
 * -----------------------------------------------------------------------------
 * OTA3, trimmed output stage of the cascade
@@ -37,32 +37,32 @@ XM3D    vout   o3d    vdd    vdd  sky130_fd_pr__pfet_01v8 W=51.2   L=0.5   nf=3 
 * tail, I3 = (0.6 + 0.1 code) I3nom in 6.6 uA units. The code-0 tail must
 * source the GMO and GMF mirror error at a 1.3 V output plus three sigma of
 * their offset currents, or OTA3 steers fully and the DC gain collapses.
-XM3T0   o3t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=19.9   L=1     nf=1  ad=5.771   as=5.771   pd=40.38   ps=40.38   $ base, 0.6 of I3nom
-XM3T1   o3t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=19.9   L=1     nf=1  ad=5.771   as=5.771   pd=40.38   ps=40.38  
-XM3T2   o3t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=19.9   L=1     nf=1  ad=5.771   as=5.771   pd=40.38   ps=40.38  
-XM3T3   o3t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=19.9   L=1     nf=1  ad=5.771   as=5.771   pd=40.38   ps=40.38  
-XM3T4   o3t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=19.9   L=1     nf=1  ad=5.771   as=5.771   pd=40.38   ps=40.38  
-XM3T5   o3t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=19.9   L=1     nf=1  ad=5.771   as=5.771   pd=40.38   ps=40.38  
-XM3T6   o3t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=19.9   L=1     nf=1  ad=5.771   as=5.771   pd=40.38   ps=40.38  
-XM3T7   o3t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=19.9   L=1     nf=1  ad=5.771   as=5.771   pd=40.38   ps=40.38  
-XM3T8   o3t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=19.9   L=1     nf=1  ad=5.771   as=5.771   pd=40.38   ps=40.38  
-XM3T9   o3t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=19.9   L=1     nf=1  ad=5.771   as=5.771   pd=40.38   ps=40.38  
-XM3T10  o3t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=19.9   L=1     nf=1  ad=5.771   as=5.771   pd=40.38   ps=40.38  
-XM3T11  o3t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=19.9   L=1     nf=1  ad=5.771   as=5.771   pd=40.38   ps=40.38  
-XM3B00  o3t    g3b0   vss    vss  sky130_fd_pr__nfet_01v8 W=19.9   L=1     nf=1  ad=5.771   as=5.771   pd=40.38   ps=40.38   $ bit 0
-XM3B01  o3t    g3b0   vss    vss  sky130_fd_pr__nfet_01v8 W=19.9   L=1     nf=1  ad=5.771   as=5.771   pd=40.38   ps=40.38  
-XM3B10  o3t    g3b1   vss    vss  sky130_fd_pr__nfet_01v8 W=19.9   L=1     nf=1  ad=5.771   as=5.771   pd=40.38   ps=40.38   $ bit 1
-XM3B11  o3t    g3b1   vss    vss  sky130_fd_pr__nfet_01v8 W=19.9   L=1     nf=1  ad=5.771   as=5.771   pd=40.38   ps=40.38  
-XM3B12  o3t    g3b1   vss    vss  sky130_fd_pr__nfet_01v8 W=19.9   L=1     nf=1  ad=5.771   as=5.771   pd=40.38   ps=40.38  
-XM3B13  o3t    g3b1   vss    vss  sky130_fd_pr__nfet_01v8 W=19.9   L=1     nf=1  ad=5.771   as=5.771   pd=40.38   ps=40.38  
-XM3B20  o3t    g3b2   vss    vss  sky130_fd_pr__nfet_01v8 W=19.9   L=1     nf=1  ad=5.771   as=5.771   pd=40.38   ps=40.38   $ bit 2
-XM3B21  o3t    g3b2   vss    vss  sky130_fd_pr__nfet_01v8 W=19.9   L=1     nf=1  ad=5.771   as=5.771   pd=40.38   ps=40.38  
-XM3B22  o3t    g3b2   vss    vss  sky130_fd_pr__nfet_01v8 W=19.9   L=1     nf=1  ad=5.771   as=5.771   pd=40.38   ps=40.38  
-XM3B23  o3t    g3b2   vss    vss  sky130_fd_pr__nfet_01v8 W=19.9   L=1     nf=1  ad=5.771   as=5.771   pd=40.38   ps=40.38  
-XM3B24  o3t    g3b2   vss    vss  sky130_fd_pr__nfet_01v8 W=19.9   L=1     nf=1  ad=5.771   as=5.771   pd=40.38   ps=40.38  
-XM3B25  o3t    g3b2   vss    vss  sky130_fd_pr__nfet_01v8 W=19.9   L=1     nf=1  ad=5.771   as=5.771   pd=40.38   ps=40.38  
-XM3B26  o3t    g3b2   vss    vss  sky130_fd_pr__nfet_01v8 W=19.9   L=1     nf=1  ad=5.771   as=5.771   pd=40.38   ps=40.38  
-XM3B27  o3t    g3b2   vss    vss  sky130_fd_pr__nfet_01v8 W=19.9   L=1     nf=1  ad=5.771   as=5.771   pd=40.38   ps=40.38  
+XM3T0   o3t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=29.85  L=1     nf=1  ad=8.66    as=8.66    pd=60.3    ps=60.3   $ base, 0.6 of I3nom
+XM3T1   o3t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=29.85  L=1     nf=1  ad=8.66    as=8.66    pd=60.3    ps=60.3  
+XM3T2   o3t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=29.85  L=1     nf=1  ad=8.66    as=8.66    pd=60.3    ps=60.3  
+XM3T3   o3t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=29.85  L=1     nf=1  ad=8.66    as=8.66    pd=60.3    ps=60.3  
+XM3T4   o3t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=29.85  L=1     nf=1  ad=8.66    as=8.66    pd=60.3    ps=60.3  
+XM3T5   o3t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=29.85  L=1     nf=1  ad=8.66    as=8.66    pd=60.3    ps=60.3  
+XM3T6   o3t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=29.85  L=1     nf=1  ad=8.66    as=8.66    pd=60.3    ps=60.3  
+XM3T7   o3t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=29.85  L=1     nf=1  ad=8.66    as=8.66    pd=60.3    ps=60.3  
+XM3T8   o3t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=29.85  L=1     nf=1  ad=8.66    as=8.66    pd=60.3    ps=60.3  
+XM3T9   o3t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=29.85  L=1     nf=1  ad=8.66    as=8.66    pd=60.3    ps=60.3  
+XM3T10  o3t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=29.85  L=1     nf=1  ad=8.66    as=8.66    pd=60.3    ps=60.3  
+XM3T11  o3t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=29.85  L=1     nf=1  ad=8.66    as=8.66    pd=60.3    ps=60.3  
+XM3B00  o3t    g3b0   vss    vss  sky130_fd_pr__nfet_01v8 W=29.85  L=1     nf=1  ad=8.66    as=8.66    pd=60.3    ps=60.3   $ bit 0
+XM3B01  o3t    g3b0   vss    vss  sky130_fd_pr__nfet_01v8 W=29.85  L=1     nf=1  ad=8.66    as=8.66    pd=60.3    ps=60.3  
+XM3B10  o3t    g3b1   vss    vss  sky130_fd_pr__nfet_01v8 W=29.85  L=1     nf=1  ad=8.66    as=8.66    pd=60.3    ps=60.3   $ bit 1
+XM3B11  o3t    g3b1   vss    vss  sky130_fd_pr__nfet_01v8 W=29.85  L=1     nf=1  ad=8.66    as=8.66    pd=60.3    ps=60.3  
+XM3B12  o3t    g3b1   vss    vss  sky130_fd_pr__nfet_01v8 W=29.85  L=1     nf=1  ad=8.66    as=8.66    pd=60.3    ps=60.3  
+XM3B13  o3t    g3b1   vss    vss  sky130_fd_pr__nfet_01v8 W=29.85  L=1     nf=1  ad=8.66    as=8.66    pd=60.3    ps=60.3  
+XM3B20  o3t    g3b2   vss    vss  sky130_fd_pr__nfet_01v8 W=29.85  L=1     nf=1  ad=8.66    as=8.66    pd=60.3    ps=60.3   $ bit 2
+XM3B21  o3t    g3b2   vss    vss  sky130_fd_pr__nfet_01v8 W=29.85  L=1     nf=1  ad=8.66    as=8.66    pd=60.3    ps=60.3  
+XM3B22  o3t    g3b2   vss    vss  sky130_fd_pr__nfet_01v8 W=29.85  L=1     nf=1  ad=8.66    as=8.66    pd=60.3    ps=60.3  
+XM3B23  o3t    g3b2   vss    vss  sky130_fd_pr__nfet_01v8 W=29.85  L=1     nf=1  ad=8.66    as=8.66    pd=60.3    ps=60.3  
+XM3B24  o3t    g3b2   vss    vss  sky130_fd_pr__nfet_01v8 W=29.85  L=1     nf=1  ad=8.66    as=8.66    pd=60.3    ps=60.3  
+XM3B25  o3t    g3b2   vss    vss  sky130_fd_pr__nfet_01v8 W=29.85  L=1     nf=1  ad=8.66    as=8.66    pd=60.3    ps=60.3  
+XM3B26  o3t    g3b2   vss    vss  sky130_fd_pr__nfet_01v8 W=29.85  L=1     nf=1  ad=8.66    as=8.66    pd=60.3    ps=60.3  
+XM3B27  o3t    g3b2   vss    vss  sky130_fd_pr__nfet_01v8 W=29.85  L=1     nf=1  ad=8.66    as=8.66    pd=60.3    ps=60.3  
 XMS0P   g3b0   tr0    vbn    vss  sky130_fd_pr__nfet_01v8 W=1      L=0.15  nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58    $ gate switch
 XMS0N   g3b0   tr0_b  vss    vss  sky130_fd_pr__nfet_01v8 W=1      L=0.15  nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58   
 XMS1P   g3b1   tr1    vbn    vss  sky130_fd_pr__nfet_01v8 W=1      L=0.15  nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58    $ gate switch
@@ -79,17 +79,17 @@ XMFCA   fdc    vbc    fd     vss  sky130_fd_pr__nfet_01v8 W=84     L=0.5   nf=4 
 XMFCB   vout   vbc    fo     vss  sky130_fd_pr__nfet_01v8 W=84     L=0.5   nf=4  ad=24.36   as=24.36   pd=170.32  ps=170.32  
 XMFPA   fdc    fdc    vdd    vdd  sky130_fd_pr__pfet_01v8 W=158    L=0.5   nf=8  ad=45.82   as=45.82   pd=320.64  ps=320.64  
 XMFPB   vout   fdc    vdd    vdd  sky130_fd_pr__pfet_01v8 W=158    L=0.5   nf=8  ad=45.82   as=45.82   pd=320.64  ps=320.64  
-XMFT    ft     vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=1260   L=1     nf=63 ad=365.4   as=365.4   pd=2556.5  ps=2556.5  $ 420 uA, under 0.9 of GMO's tail with OTA3 at code 7
+XMFT    ft     vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=1890   L=1     nf=63 ad=548.1   as=548.1   pd=3816.5  ps=3816.5  $ 420 uA, under 0.9 of GMO's tail with OTA3 at code 7
 
 * -----------------------------------------------------------------------------
 * GMO, feedforward from x
 * -----------------------------------------------------------------------------
-XMOA    od     vcmx   ot     vss  sky130_fd_pr__nfet_01v8 W=128    L=0.5   nf=8  ad=37.12   as=37.12   pd=260.64  ps=260.64  $ gm/Id near 15 at 380 uA
-XMOB    oo     x      ot     vss  sky130_fd_pr__nfet_01v8 W=128    L=0.5   nf=8  ad=37.12   as=37.12   pd=260.64  ps=260.64 
+XMOA    od     vcmx   ot     vss  sky130_fd_pr__nfet_01v8 W=176    L=0.5   nf=11 ad=51.04   as=51.04   pd=358.32  ps=358.32  $ wide for a low Vgs: the tail has under 0.1 V at ss_cold
+XMOB    oo     x      ot     vss  sky130_fd_pr__nfet_01v8 W=176    L=0.5   nf=11 ad=51.04   as=51.04   pd=358.32  ps=358.32 
 XMOCA   odc    vbc    od     vss  sky130_fd_pr__nfet_01v8 W=128    L=0.5   nf=8  ad=37.12   as=37.12   pd=260.64  ps=260.64 
 XMOCB   vout   vbc    oo     vss  sky130_fd_pr__nfet_01v8 W=128    L=0.5   nf=8  ad=37.12   as=37.12   pd=260.64  ps=260.64 
 XMOPA   odc    odc    vdd    vdd  sky130_fd_pr__pfet_01v8 W=240    L=0.5   nf=16 ad=69.6    as=69.6    pd=489.28  ps=489.28  $ mirror pole near 450 MHz
 XMOPB   vout   odc    vdd    vdd  sky130_fd_pr__pfet_01v8 W=240    L=0.5   nf=16 ad=69.6    as=69.6    pd=489.28  ps=489.28  $ sets most of GL
-XMOT    ot     vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=2280   L=1     nf=114 ad=661.2   as=661.2   pd=4626.1  ps=4626.1  $ 760 uA, sets wu and keeps R8 with OTA3 at code 7
+XMOT    ot     vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=3420   L=1     nf=114 ad=991.8   as=991.8   pd=6906    ps=6906  $ 760 uA, sets wu and keeps R8 with OTA3 at code 7
 
 .ends elacas_core

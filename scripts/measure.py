@@ -130,6 +130,21 @@ def settle_time(t, v, t_start, v_final, tol):
     return float(time - t_start)
 
 
+def peak_overshoot(t, v, t_start, v_final, step):
+    """Largest excursion of v beyond v_final after t_start, in % of the step.
+
+    The excursion is taken in the step's own direction, so a rising step that
+    never passes its final value gives zero or less.
+    """
+    if step == 0:
+        raise MeasureError("step must not be zero")
+    after = t >= t_start
+    if np.count_nonzero(after) < 2:
+        raise MeasureError(f"fewer than two samples after {t_start:.4g} s")
+    beyond = (v[after] - v_final) * math.copysign(1.0, step)
+    return 100.0 * float(np.max(beyond)) / abs(step)
+
+
 def residual_overshoot(t, v, t_read, t_end, step):
     """(v(t_read) - v(t_end)) / step in % of the step, signed."""
     if step == 0:

@@ -30,14 +30,19 @@ VREFM       = 0.85         # V, next-stage capacitor in phase 1
 VOUT_LOOP   = 0.90         # V, output level of the phase-2 loop-gain run
 
 NS          = 1e-9
-PHI2_RISE   = 50 * NS      # 50% point of phi2 in the environment
+PERIOD      = 400 * NS     # clock period of the step runs
+PHI2_RISE   = 50 * NS      # 50% point of phi2 in each period
 PHASE2      = 300 * NS
+
+# The judged step is the second conversion. In the first the boost capacitors
+# are still empty, and its final value was 27.6 mV off the second's.
+WARMUP      = PERIOD
 
 # The first reading is taken once the main response has rung down, so that it
 # holds the doublet's tail alone. At 30 ns the ringing still reads -0.5% at
 # every code, and the search ran to code 7 at ss.
 READ_AFTER  = 60 * NS
-END         = PHI2_RISE + PHASE2 - 0.1 * NS   # phi2 starts to fall
+END         = WARMUP + PHI2_RISE + PHASE2 - 0.1 * NS   # phi2 starts to fall
 STEP_MAX    = 200e-12      # s
 AC_SWEEP    = "dec 40 1e3 1e10"
 HOLD_L      = "1e9"        # H, DC-only paths of the loop-gain runs
@@ -201,7 +206,7 @@ def step_deck(code, vdd, header, netlist):
 .include {header}
 .include {netlist}
 .include {STAGE}
-.param tper=400n tp2={PHASE2 / NS:g}n
+.param tper={PERIOD / NS:g}n tp2={PHASE2 / NS:g}n
 .include {SUPPLY}
 .include {ENV}
 
@@ -214,7 +219,7 @@ set wr_singlescale
 set wr_vecnames
 save v(phi2) {NEXT_CAP}
 option klu reltol=1e-4
-tran 100p {END / NS:.4f}n 0 {STEP_MAX / NS:g}n
+tran 100p {END / NS:.4f}n {WARMUP / NS:g}n {STEP_MAX / NS:g}n
 wrdata step.txt v(phi2) {NEXT_CAP}
 .endc
 .end
@@ -328,11 +333,14 @@ def measure_step(path):
     phi2, cap = vectors["v(phi2)"], vectors[NEXT_CAP]
     if abs(t[-1] - END) > 1e-12:
         raise MeasureError(f"{path}: record ends at {t[-1]:.4g} s, not {END:.4g} s")
-    edge = measure.crossing_time(t, phi2, "rise")
+    if t[0] < WARMUP - 1e-12:
+        raise MeasureError(f"{path}: record starts at {t[0]:.4g} s, inside the warm-up conversion")
+    edge = measure.crossing_time(t, phi2, "rise", after=WARMUP)
     final = float(cap[-1])
     overshoot = measure.residual_overshoot(t, cap, edge + READ_AFTER, t[-1], STEP)
     settle = measure.settle_time(t, cap, edge, final, BAND)
-    return overshoot, settle, measure.value_at(t, cap, edge), final
+    peak = measure.peak_overshoot(t, cap, edge, final, STEP)
+    return overshoot, settle, peak, measure.value_at(t, cap, edge), final
 
 
 def measure_boost(path, plates):
@@ -439,9 +447,10 @@ def production_header(text, temp, vdd):
 
 def step_run(directory, name, code, vdd, header, netlist, notes):
     path, _ = simulate(directory, name, step_deck(code, vdd, header, netlist), "step.txt")
-    overshoot, settle, start, final = measure_step(path)
-    notes.append(f"{name}: next-stage capacitor {start:.6f} V at phi2, {final:.6f} V at the end")
-    return overshoot, settle
+    overshoot, settle, peak, start, final = measure_step(path)
+    notes.append(f"{name}: next-stage capacitor {start:.6f} V at phi2, {final:.6f} V at the end, "
+                 f"peak {peak:.3f}% of the step above it")
+    return overshoot, settle, peak
 
 
 def main():
@@ -469,10 +478,10 @@ def main():
         production.write_text(production_text)
 
     # code search on the headline step
-    overshoot, settle = {}, {}
+    overshoot, settle, peak = {}, {}, {}
     for code in CODES:
-        overshoot[code], settle[code] = step_run(directory, f"prod_step_c{code}", code, PROD_VDD,
-                                                 production, netlist, notes)
+        overshoot[code], settle[code], peak[code] = step_run(directory, f"prod_step_c{code}", code, PROD_VDD,
+                                                             production, netlist, notes)
         figure(f"prod_overshoot_pct_c{code}", overshoot[code])
         figure(f"prod_settle_ns_c{code}", settle[code] / NS)
     code = measure.choose_code(overshoot)
@@ -485,10 +494,12 @@ def main():
 
     # headline step at the corner with the production code
     if at_production:
-        corner_overshoot, corner_settle = overshoot[code], settle[code]
+        corner_overshoot, corner_settle, corner_peak = overshoot[code], settle[code], peak[code]
     else:
-        corner_overshoot, corner_settle = step_run(directory, f"step_c{code}", code, vdd, header, netlist, notes)
+        corner_overshoot, corner_settle, corner_peak = step_run(directory, f"step_c{code}", code, vdd, header,
+                                                                netlist, notes)
     figure("overshoot_pct", corner_overshoot)
+    figure("peak_pct", corner_peak)
     figure("settle_ns", corner_settle / NS)
 
     # boost voltage that clocking leaves on a switch

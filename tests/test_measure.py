@@ -133,6 +133,37 @@ def test_settle_fails():
 
 
 # -----------------------------------------------------------------------------
+# Peak overshoot
+# -----------------------------------------------------------------------------
+
+def test_peak_overshoot_known():
+    t = np.array([0, 50, 55, 60, 70, 350]) * NS
+    v = np.array([0.8, 0.8, 1.39, 1.35, 1.28, 1.3])
+    assert measure.peak_overshoot(t, v, 50 * NS, 1.3, 0.5) == pytest.approx(18.0, rel=1e-9)
+
+
+def test_peak_overshoot_falling_step():
+    t = np.array([0, 50, 55, 60, 350]) * NS
+    v = np.array([1.3, 1.3, 0.75, 0.82, 0.8])
+    assert measure.peak_overshoot(t, v, 50 * NS, 0.8, -0.5) == pytest.approx(10.0, rel=1e-9)
+
+
+def test_peak_overshoot_ignores_earlier_samples():
+    t = np.array([0, 40, 50, 55, 350]) * NS
+    v = np.array([0.8, 1.6, 0.8, 1.31, 1.3])
+    assert measure.peak_overshoot(t, v, 50 * NS, 1.3, 0.5) == pytest.approx(2.0, rel=1e-9)
+
+
+def test_peak_overshoot_fails():
+    t = np.array([0, 50, 55, 350]) * NS
+    v = np.array([0.8, 0.8, 1.35, 1.3])
+    with pytest.raises(MeasureError):
+        measure.peak_overshoot(t, v, 50 * NS, 1.3, 0.0)
+    with pytest.raises(MeasureError):
+        measure.peak_overshoot(t, v, 340 * NS, 1.3, 0.5)
+
+
+# -----------------------------------------------------------------------------
 # Residual overshoot
 # -----------------------------------------------------------------------------
 

@@ -176,12 +176,13 @@ def test_figure_refuses_nan(capsys):
 # Step figures
 # -----------------------------------------------------------------------------
 
-def write_step(path, stop=trim.END):
-    """phi2 rising at 50 ns; a fast step from 0.8 V with a slow 1 mV tail."""
-    t = np.arange(0, stop / NS + 1e-9, 0.05) * NS
+def write_step(path, stop=trim.END, start=trim.WARMUP):
+    """phi2 rising 50 ns into the judged period; a fast step from 0.8 V with a slow 1 mV tail."""
+    t = np.arange(start / NS, stop / NS + 1e-9, 0.05) * NS
     t[-1] = min(t[-1], stop)
-    phi2 = np.interp(t, [0, 49.9 * NS, 50.1 * NS, 1], [0, 0, 1.8, 1.8])
-    after = np.clip(t - 50 * NS, 0, None)
+    rise = trim.WARMUP + 50 * NS
+    phi2 = np.interp(t, [0, rise - 0.1 * NS, rise + 0.1 * NS, 1], [0, 0, 1.8, 1.8])
+    after = np.clip(t - rise, 0, None)
     cap = 1.3 + 0.001 * np.exp(-after / (20 * NS)) - 0.501 * np.exp(-after / (2 * NS))
     rows = ["time v(phi2) v(nload)"] + [f"{a:.10e} {b:.10e} {c:.10e}" for a, b, c in zip(t, phi2, cap)]
     path.write_text("\n".join(rows) + "\n")
@@ -189,17 +190,31 @@ def write_step(path, stop=trim.END):
 
 def test_measure_step(tmp_path):
     write_step(tmp_path / "step.txt")
-    overshoot, settle, start, final = trim.measure_step(tmp_path / "step.txt")
+    overshoot, settle, peak, start, final = trim.measure_step(tmp_path / "step.txt")
     assert overshoot == pytest.approx(0.001 * math.exp(-trim.READ_AFTER / (20 * NS)) / 0.5 * 100, rel=1e-3)
     assert settle == pytest.approx(20 * NS * math.log(0.001 / 150e-6), rel=1e-3)
+    after = np.arange(0, 300, 0.001)
+    assert peak == pytest.approx(100 * np.max(0.001 * np.exp(-after / 20) - 0.501 * np.exp(-after / 2)) / 0.5, rel=1e-2)
     assert start == pytest.approx(0.8, abs=1e-6)
     assert final == pytest.approx(1.3, abs=1e-9)
 
 
 def test_measure_step_short_record(tmp_path):
-    write_step(tmp_path / "step.txt", stop=300 * NS)
+    write_step(tmp_path / "step.txt", stop=trim.END - 100 * NS)
     with pytest.raises(MeasureError):
         trim.measure_step(tmp_path / "step.txt")
+
+
+def test_measure_step_without_warmup(tmp_path):
+    write_step(tmp_path / "step.txt", start=0)
+    with pytest.raises(MeasureError):
+        trim.measure_step(tmp_path / "step.txt")
+
+
+def test_step_deck_saves_after_warmup():
+    deck = trim.step_deck(3, 1.8, Path("/run/header.spice"), Path("/run/cells.spice"))
+    assert f"tran 100p {trim.END / NS:.4f}n {trim.WARMUP / NS:g}n" in deck
+    assert trim.WARMUP == trim.PERIOD
 
 
 # -----------------------------------------------------------------------------
