@@ -6,7 +6,7 @@
 * holds over temperature and supply, where a triode device's drop rose 0.1 to
 * 0.2 V at 125 C.
 
-.subckt elacas_bias iref vbn vb vb3 vbc vdd vss
+.subckt elacas_bias iref vbn vb vb3 vbc iout vdd vss
 
 * reference
 XMR     iref   iref   vss    vss  sky130_fd_pr__nfet_01v8 W=10     L=1     nf=1  ad=2.9     as=2.9     pd=20.58   ps=20.58   $ sinks IREF at 1 uA/um
@@ -31,6 +31,12 @@ XRVB3   vb3s   vss    vss  sky130_fd_pr__res_high_po w=0.35 l=11                
 XMPBC   vbc    pd     vdd    vdd  sky130_fd_pr__pfet_01v8 W=32     L=1     nf=4  ad=9.28    as=9.28    pd=66.32   ps=66.32   $ 40 uA, so vbc recovers from the step's kick in tens of ns
 XMVBC   vbc    vbc    vbcs   vss  sky130_fd_pr__nfet_01v8 W=16     L=0.5   nf=2  ad=4.64    as=4.64    pd=33.16   ps=33.16   $ GMO cascode density
 XRVBC   vbcs   vss    vss  sky130_fd_pr__res_high_po w=0.35 l=6.7                                        $ 7.5 kohm, cascode sources near 0.3 V at every corner
+
+* standing current into the output
+* At a 1.3 V output and 1.7 V the PMOS output devices of GMO and GMF deliver
+* up to 60 uA less than their cascodes sink, which steered OTA3's code-0 tail
+* fully at ss_cold. This current takes the middle of that share.
+XMPO    iout   pd     vdd    vdd  sky130_fd_pr__pfet_01v8 W=28     L=1     nf=4  ad=8.12    as=8.12    pd=58.32   ps=58.32   $ 35 uA
 
 * decoupling
 XCN  vbn vss sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ 1 pF, holds vbn against tail kicks
