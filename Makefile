@@ -6,9 +6,10 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all step test unit signoff clean
 
-all: logic step
+all: logic layout step
 
 include logic/logic.mk
+include layout/layout.mk
 
 # -----------------------------------------------------------------------------
 # Headline step at tt
@@ -27,7 +28,7 @@ step: logic
 unit: logic
 	python3 -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
 	@set -e; for config in $(SIGNOFF_CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config; \

@@ -72,6 +72,21 @@ Vsh4  vout4 vsh4 0.50
 Ldc4  vsh4 xn4 1e9
 Vinj4 xin4 xn4 dc 0 ac 1
 
+* output at 1.37 V, the top residue with S_fb's common offset. The stage
+* bench's offset_mv was at most 62.6 mV, at ff_cold, over the five corners
+* (signoff sim of the stage bench at each corner, on the schematic that
+* shifted vb, vb3 and vbc with poly resistors), so the level is set 70 mV
+* above the range end.
+Iref5 vdd iref5 {10u*iref_scale}
+xamp5 xin5 vcmx vout5 iref5 tr0 tr1 tr2 tr0_b tr1_b tr2_b vdd 0 elacas_amp
+XCS15 xn5 cb sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
+XCS25 xn5 cb sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
+XCF5  xn5 vout5 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
+XCN5  vout5 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1
+Vsh5  vout5 vsh5 0.57
+Ldc5  vsh5 xn5 1e9
+Vinj5 xin5 xn5 dc 0 ac 1
+
 Vcb cb 0 0.85
 
 .control
@@ -88,5 +103,7 @@ let g4 = db(v(vout4)/v(xin4))
 echo "gain_13_db = $&g4"
 let dc_gain_db = min(min(min(g0, g1), min(g2, g3)), g4)
 echo "dc_gain_db = $&dc_gain_db"
+let g5 = db(v(vout5)/v(xin5))
+echo "gain_137_db = $&g5"
 .endc
 .end

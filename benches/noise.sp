@@ -63,6 +63,7 @@ XCnext  nload 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1
 Ldc vout xdut.x 1e9
 
 .control
+set filetype=binary
 
 * -----------------------------------------------------------------------------
 * Temperature and capacitors
@@ -73,31 +74,31 @@ let kelvin = @rin[temp] + 273.15
 let cs = @c.xdut.xcs1.c1[capacitance] + @c.xdut.xcs2.c1[capacitance]
 let cnext = @c.xcnext.c1[capacitance]
 let ktc = 1.380649e-23*kelvin*(1/cs + 0.25/cnext)
-set ktc_v2 = "$&ktc"
-let kts = 1.380649e-23*kelvin/cs
-set kts_v2 = "$&kts"
+let kts_uv = sqrt(1.380649e-23*kelvin/cs)*1e6
+echo "phase 1: kT/Cs of $&kts_uv uV stands in for S_in, Rin and S_fb"
+
+* -----------------------------------------------------------------------------
+* Setup of the estimate
+* -----------------------------------------------------------------------------
+* The reset stores the amplifier's own noise on the island and phase 2
+* amplifies it again, so scripts/noise_estimate.py counts each generator of
+* xdut.xamp as two correlated samples, taken when S_fb opens at phi1e's fall
+* (46.5 ns) and when the next stage's switch opens at phi2's fall (97.5 ns).
+* Switches, references and the next stage's load count once in each phase.
+
+echo "interval_s 51e-9" > noise_setup.txt
+echo "gain 2" >> noise_setup.txt
+echo "ktc_v2 $&ktc" >> noise_setup.txt
+echo "amplifier xdut.xamp" >> noise_setup.txt
+echo "sampled xdut.xsin xdut.xsfb rin" >> noise_setup.txt
 
 * -----------------------------------------------------------------------------
 * Phase 1, noise held on Cs
 * -----------------------------------------------------------------------------
-* The kT/C of Cs stands in for the noise of S_in, Rin and S_fb, so their part
-* of the .noise result is taken out.
 
 noise v(xdut.x, xdut.cb) vin_s dec 20 1k 100G 1
-let switch1 = onoise_total_rin^2
-foreach switch xsin xsfb
-  foreach dev xmn xmbg xmba xmln xmgd
-    let switch1 = switch1 + onoise_total.m.xdut.{$switch}.{$dev}.msky130_fd_pr__nfet_01v8^2
-  end
-  foreach dev xmp xmtc xmlu xmtg xmlp
-    let switch1 = switch1 + onoise_total.m.xdut.{$switch}.{$dev}.msky130_fd_pr__pfet_01v8^2
-  end
-end
-let phase1 = onoise_total^2 - switch1
-set phase1_v2 = "$&phase1"
-let switch1_uv = sqrt(switch1)*1e6
-let kts_uv = sqrt($kts_v2)*1e6
-echo "phase 1: S_in, Rin and S_fb give $&switch1_uv uV rms on Cs in .noise, replaced by kT/Cs of $&kts_uv uV"
+setplot previous
+write noise_phase1.raw
 
 * -----------------------------------------------------------------------------
 * Phase 2, output noise over the closed-loop gain of 2
@@ -106,20 +107,7 @@ echo "phase 1: S_in, Rin and S_fb give $&switch1_uv uV rms on Cs in .noise, repl
 alterparam sample=0
 reset
 noise v(vout) vin_s dec 20 1k 100G 1
-let phase2 = onoise_total^2/4
-
-* -----------------------------------------------------------------------------
-* Sum in power
-* -----------------------------------------------------------------------------
-
-let in_phase1_uv = sqrt($phase1_v2)*1e6
-let in_phase2_uv = sqrt(phase2)*1e6
-let in_ktc_uv = sqrt($ktc_v2)*1e6
-let in_uv = sqrt($phase1_v2 + phase2 + $ktc_v2)*1e6
-echo "in_phase1_uv = $&in_phase1_uv"
-echo "in_phase2_uv = $&in_phase2_uv"
-echo "in_ktc_uv = $&in_ktc_uv"
-echo "in_uv = $&in_uv"
-echo "in_uv is an estimate from .noise of the static phases, 1 kHz to 100 GHz, and kT/C, not a periodic noise analysis"
+setplot previous
+write noise_phase2.raw
 .endc
 .end

@@ -102,9 +102,18 @@ drawn by scripts/plot_step.py from the trim bench's record of the same run.
 
 ![Headline step at tt](doc/step_tt.png)
 
-The noise figure is an estimate from .noise of the two static phases plus kT/C,
-not a periodic noise analysis. At one corner its operating point converged only
-by ngspice's transient fallback. The trim code is chosen at 27 C and 1.8 V with
+The noise figure is an estimate from .noise of the two static phases, 1 kHz to
+100 GHz, plus kT/C, not a periodic noise analysis. The reset stores the
+amplifier's own noise on the summing node at the end of phase 1, and phase 2
+amplifies it again. Each noise generator of the amplifier is therefore counted
+as the difference of two correlated samples taken 51 ns apart, the phase-2
+sample with the noise gain a and the stored one with a - 1/G (G = 2), with a
+cross term that varies as cos(2 pi f 51 ns). Offset and slow noise reach the
+input with the weight 1/G, as VCMX reaches the residue, while white noise keeps
+the power of both samples. The switches, references and next-stage load count
+once in each phase. scripts/noise_estimate.py sums the per-device spectra that
+the noise bench writes. At one corner the operating point converged only by
+ngspice's transient fallback. The trim code is chosen at 27 C and 1.8 V with
 the corner's process, and held at the corner's own temperature and supply.
 
 ## 4 Trim procedure
