@@ -1,4 +1,8 @@
 * gain: open-loop DC gain over the output range, code 0
+* The leaf cells are included for the core's own configuration, which lists
+* elacas_core alone. A configuration that lists a cell supplies it instead.
+.include ../cells/elacas_core.spice
+.include ../cells/elacas_bias.spice
 .include ../cells/elacas_amp.spice
 
 * supply, bias, references

@@ -14,8 +14,8 @@ XMN1    pd     iref   vss    vss  sky130_fd_pr__nfet_01v8 W=10     L=1     nf=1 
 XMPD    pd     pd     vdd    vdd  sky130_fd_pr__pfet_01v8 W=8      L=1     nf=1  ad=2.32    as=2.32    pd=16.58   ps=16.58  
 
 * tail gate line
-XMPN    vbn    pd     vdd    vdd  sky130_fd_pr__pfet_01v8 W=8      L=1     nf=1  ad=2.32    as=2.32    pd=16.58   ps=16.58   $ 10 uA
-XMRN    vbn    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=45     L=1     nf=3  ad=13.05   as=13.05   pd=91.74   ps=91.74   $ 0.22 uA/um, the density of every tail, for a Vdsat near 55 mV
+XMPN    vbn    pd     vdd    vdd  sky130_fd_pr__pfet_01v8 W=32     L=1     nf=4  ad=9.28    as=9.28    pd=66.32   ps=66.32   $ 40 uA, charges the tails' 35 pF of gate within 0.6 us of power-up
+XMRN    vbn    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=180    L=1     nf=12 ad=52.2    as=52.2    pd=366.96  ps=366.96  $ 0.22 uA/um, the density of every tail, for a Vdsat near 55 mV
 
 * vb
 XMPB    vb     pd     vdd    vdd  sky130_fd_pr__pfet_01v8 W=8      L=1     nf=1  ad=2.32    as=2.32    pd=16.58   ps=16.58   $ 10 uA

@@ -101,8 +101,8 @@ not built yet: clamps that bound v1 and v2 near their working levels, and a
 faster OTA2 with a smaller C2 and the zeros placed again. The function row
 stays on the pending list until one of them is built.
 
-9. Bias levels that rise at the hot corners (open)
-==================================================
+9. Bias levels that rise at the hot corners
+===========================================
 
 vb and vbc are each a diode plus a triode device with its gate at vdd, and the
 triode device's drop grows as its mobility falls. From tt to ff_hot, vb rises
@@ -111,5 +111,144 @@ At ff_hot with the output at 0.5 V the GMO and GMF output cascodes then have
 43 mV less than their Vdsat, and no vbc holds both them and GMF's input device
 (an operating-point run of the amplifier at each corner, output at 0.5 V, not committed). The
 same cascodes set the feedthrough between x and vout, so the gain error at
-ff_hot (0.098%) comes from the same cause. Level shifters that hold their drop
-over temperature are the next step.
+ff_hot (0.098%) comes from the same cause. Item 11 replaces the triode devices
+with poly resistors.
+
+10. A slow bias line inside the signal path
+===========================================
+
+The step's residual 60 ns after phi2 read -0.016 to -0.043% at every code and
+every process, so the trim did not reach it. The cascode gate line vbc was fed
+by 10 uA through a triode device of about 35 kohm. GMO's and GMF's cascodes
+kicked it by 20 mV at every step, and it recovered with a time constant near
+100 ns. A diagnostic run with vbc held by an ideal source (outside the product)
+showed the true tail at +0.03 to +0.06% at 60 ns, which the recovery of vbc had
+been cancelling at tt by accident.
+
+vbc is now a diode replica at the cascodes' density on a 7.5 kohm poly
+resistor, fed with 40 uA, and recovers within about 20 ns. C2 was then placed
+again (1.2 to 1.5 pF were tried), so that the residual at 60 ns crosses zero
+inside the code range at every process. Sections 2 and 3 of the design review
+give the codes and figures of the sign-off run.
+
+11. Level shifters that hold over temperature
+=============================================
+
+vb, vb3 and vbc now stack their diode replica on a poly resistor
+(sky130_fd_pr__res_high_po) fed from IREF, in place of the triode device with
+its gate at vdd. The drop then follows IREF and the resistor's spread (about
+7% from ss_cold to ff_hot) instead of the mobility and the supply. The cascode
+sources sit near 0.3 V at every corner. The headroom bench then showed GMO's
+tail at -2 mV at ss_cold. Every tail and the vbn reference were drawn 1.5
+times wider at the same current, and GMO's pair went from 128 to 176 um for a
+lower Vgs. The least headroom is now +13 mV, at ss_cold
+(``signoff sim signoff/elacas.toml headroom`` at each corner, schematic).
+
+12. DC gain at a 1.3 V output once the tails were saturated
+===========================================================
+
+With GMO's and GMF's tails in saturation at ss_cold they carry their full
+current, and the PMOS output devices then deliver more than OTA3's code-0 tail
+can make up at a 1.3 V output. The gain bench read 81.2 dB at ss_cold. A
+standing current of 35 uA from the bias cell into vout now takes the middle of
+that share, and the nominal gain is above 96 dB at every corner.
+
+Over 30 mismatch samples at ss_cold one amplifier of the 180 that the gain
+bench draws still falls to 78.2 dB, at 1.1 V. Its OTA1 has 9 mV of offset,
+mostly from the PMOS mirror, and GMO turns that into 47 uA that OTA3 must
+supply. These attempts were made, each with
+``signoff sim signoff/elacas.toml gain --corner ss_cold --samples 30``:
+
+* A standing current of 30 uA. Three samples under 84 dB, the worst 78.7 dB.
+* A standing current of 35 uA. One sample under 84 dB, 78.7 dB (kept).
+* OTA1's and OTA2's mirrors at W = 8 um, L = 2 um, for less offset. Every
+  sample at 99.9 dB or more, but the headline step at tt took 52.8 ns, so it was
+  not kept.
+* The same mirrors at W = 6 um, L = 1.5 um. One sample at 82.2 dB, and the step
+  at tt took 44 to 47 ns. Not kept.
+
+The row dc_gain_mismatch_ss_cold stays on the pending list.
+
+13. Settling at the hot and cold corners with the code held (open)
+==================================================================
+
+The production code is chosen at 27 C and 1.8 V and kept. The residual at 60
+ns then drifts with temperature and supply. At ff with code 5, diagnostic
+step runs gave +0.004% at 27 C and 1.8 V, +0.022% at 27 C and 1.7 V, +0.043% at
+125 C and 1.8 V, and +0.075% at 125 C and 1.7 V. So temperature gives about
+twice the supply's share. A tail of 0.05 to 0.1% at 60 ns stretches the
+settling to 75 to 90 ns at ss_hot and ff_hot. The attempts were these:
+
+* The stiff vbc and C2 placed again (item 10). The trim now crosses zero inside
+  the codes at every process, and tt settles within 40 ns. The hot corners
+  stay at 75 to 90 ns.
+* OTA3's tail from an ideal reference proportional to absolute temperature, in
+  a diagnostic run only. At ss_hot with code 2 the residual read +0.050%
+  against +0.052% without it, so gm3's fall with temperature is not the cause.
+* The PMOS loads of GMO, GMF and OTA3 at L = 0.75 um. This halved the drift
+  from 27 C to 125 C at ff (+0.038% against +0.071%), but the residual then
+  moved only 0.003% a code, codes 0 were chosen at tt and ss, and tt took 41.1
+  ns. Not kept.
+* The standing current of item 12. The drift at ff was unchanged (+0.069%
+  against +0.075%).
+
+The drift comes from the output's large-signal conductance near the top of the
+range, which grows at 125 C and 1.7 V, and v2 must then move further through
+the slow path. The settling row stays on the pending list with its figures.
+
+14. Windup after an input below the range (open)
+================================================
+
+An input of 0.20 V with dac_n asks for -0.10 V. vout clips near 0.15 V, x rises
+to 0.93 V, v1 runs to 1.77 V and v2 keeps rising into the next phase 1, up to
+1.6 V. Once v1 is back, the loop holds it within about 60 mV of vb, so OTA2
+discharges C2 with about 7 uA and v2 needs several hundred ns. The residue
+bench now has this case at every corner. These attempts were made:
+
+* A smaller C2 (2.3 to 1.3 pF). The over-range case improved from 0.28% to
+  0.13% at tt, and the under-range case stayed near 1%.
+* Switches that restore v1 to vb and v2 to vb3 in phase 1, in a diagnostic
+  copy. The step then started from the wrong v2, overshot by 31% and took 107
+  to 170 ns. Not kept.
+* Clamps were worked out on paper. Antiparallel diodes to a bias line bound v2
+  only to about 0.45 V and load the line with OTA2's full current. A follower
+  clamp above v2 needs its PMOS gate below 0 V at ss_cold. None was built.
+
+The function and powerup rows stay on the pending list.
+
+15. Slow start of the tail line at power-up
+===========================================
+
+The powerup bench at ss_cold read 4 to 12% of error. vbn, the gate line of every
+tail, was charged by 10 uA, and the tails' gates hold about 35 pF, so it took
+2.5 us to reach its level after a 1 us supply ramp. The vbn branch now carries
+40 uA through a diode four times wider, and the same conversions read 0.06% at
+ss_cold (a diagnostic copy of the powerup bench without its out-of-range
+conversions). The supply current at tt and code 7 rose to 1.38 mA.
+
+16. Gain error from GMO's input through its cascode (open)
+==========================================================
+
+GMO's input device has x on its gate and its drain on the cascode source,
+which follows vout through the cascode's finite isolation. At ff_hot the
+isolation is lowest, and the gainerr bench read 0.22% on the schematic and
+0.24% with the extracted core. Wider GMO inputs (item 11) raised it from 0.13%.
+These attempts were made with the gainerr bench at ff_hot:
+
+* Cascodes of GMO and GMF at L = 1 um. 0.117%, but the residual at 60 ns then
+  spread over 6.7 codes from ss to ff, beyond the code range. Not kept.
+* GMO's pair back at 128 um. 0.109%, and the step at tt took 45 ns. Not kept.
+* Both together. 0.046%, but the step overshot by 21% and took 58 ns at ss.
+  Not kept.
+
+The gain_error row stays on the pending list.
+
+17. Extraction too large to simulate
+====================================
+
+Magic writes each finger of the core as its own transistor, 624 in all, and an
+ngspice run of the gain bench with its six amplifiers needed about 3 GB. Thirty
+mismatch samples in parallel were then killed for lack of memory. The benches
+now simulate the extraction with parallel fingers merged into one device each
+(38 devices) and shorted dummies dropped, written by scripts/merge_fingers.py
+with every parasitic capacitor kept.

@@ -54,9 +54,10 @@ CONVERSIONS = 10000        # conversions averaged in each reading
 TRIALS      = 1000
 SEED        = 1
 # Noise of one conversion at the output: the noise bench's estimate at tt and
-# 125 C (646 uV at the input in the signoff run of this revision) times the
-# gain of two. The test runs at 27 C, so this is an upper bound.
-READ_NOISE  = 1.3e-3       # V rms
+# 125 C (771 uV at the input, a run of the noise bench on the schematic of the
+# cells that the drawn core follows) times the gain of two. The test runs at
+# 27 C, so this is an upper bound.
+READ_NOISE  = 1.54e-3      # V rms
 
 ROOT        = Path.cwd()
 STAGE       = ROOT / "cells" / "elacas.spice"

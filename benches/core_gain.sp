@@ -1,101 +1,0 @@
-* core_gain: open-loop DC gain of elacas_core over the output range, code 0
-.include ../cells/elacas_bias.spice
-.include ../cells/elacas_core.spice
-
-* core with its bias network and stage loads, without the amplifier's
-* estimated wire loads, so that the core's own parasitics stand alone
-.subckt core_stage x vcmx vout iref tr0 tr1 tr2 tr0_b tr1_b tr2_b vdd vss
-xbias iref vbn vb vb3 vbc vout vdd vss elacas_bias
-xcore x vcmx v1 v2 vout vb vb3 vbc vbn tr0 tr1 tr2 tr0_b tr1_b tr2_b vdd vss elacas_core
-XC1 v1 vss sky130_fd_pr__cap_mim_m3_1 W=2  L=2  MF=1
-XC2 v2 vss sky130_fd_pr__cap_mim_m3_1 W=25.5 L=25.5 MF=1
-.ends core_stage
-
-* supply and references
-Vdd  vdd 0 {vdd}
-Vcm  vcmx 0 0.80
-Vcb  cb 0 0.85
-
-* code 0, the lowest gain
-Vtr0  tr0   0 0
-Vtr1  tr1   0 0
-Vtr2  tr2   0 0
-Vtr0b tr0_b 0 {vdd}
-Vtr1b tr1_b 0 {vdd}
-Vtr2b tr2_b 0 {vdd}
-
-* One core for each output level, each with the phase-2 network and the next
-* stage's load. The inductor closes the loop at DC only, so vout sits at
-* VCMX + vsh while the AC ratio vout/xin is the core's own gain.
-
-* output at 0.5 V
-Iref0 vdd iref0 {10u*iref_scale}
-xstage0 xin0 vcmx vout0 iref0 tr0 tr1 tr2 tr0_b tr1_b tr2_b vdd 0 core_stage
-XCS10 xn0 cb sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
-XCS20 xn0 cb sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
-XCF0  xn0 vout0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
-XCN0  vout0 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1
-Vsh0  vout0 vsh0 -0.30
-Ldc0  vsh0 xn0 1e9
-Vinj0 xin0 xn0 dc 0 ac 1
-
-* output at 0.7 V
-Iref1 vdd iref1 {10u*iref_scale}
-xstage1 xin1 vcmx vout1 iref1 tr0 tr1 tr2 tr0_b tr1_b tr2_b vdd 0 core_stage
-XCS11 xn1 cb sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
-XCS21 xn1 cb sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
-XCF1  xn1 vout1 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
-XCN1  vout1 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1
-Vsh1  vout1 vsh1 -0.10
-Ldc1  vsh1 xn1 1e9
-Vinj1 xin1 xn1 dc 0 ac 1
-
-* output at 0.9 V
-Iref2 vdd iref2 {10u*iref_scale}
-xstage2 xin2 vcmx vout2 iref2 tr0 tr1 tr2 tr0_b tr1_b tr2_b vdd 0 core_stage
-XCS12 xn2 cb sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
-XCS22 xn2 cb sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
-XCF2  xn2 vout2 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
-XCN2  vout2 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1
-Vsh2  vout2 vsh2 0.10
-Ldc2  vsh2 xn2 1e9
-Vinj2 xin2 xn2 dc 0 ac 1
-
-* output at 1.1 V
-Iref3 vdd iref3 {10u*iref_scale}
-xstage3 xin3 vcmx vout3 iref3 tr0 tr1 tr2 tr0_b tr1_b tr2_b vdd 0 core_stage
-XCS13 xn3 cb sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
-XCS23 xn3 cb sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
-XCF3  xn3 vout3 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
-XCN3  vout3 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1
-Vsh3  vout3 vsh3 0.30
-Ldc3  vsh3 xn3 1e9
-Vinj3 xin3 xn3 dc 0 ac 1
-
-* output at 1.3 V
-Iref4 vdd iref4 {10u*iref_scale}
-xstage4 xin4 vcmx vout4 iref4 tr0 tr1 tr2 tr0_b tr1_b tr2_b vdd 0 core_stage
-XCS14 xn4 cb sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
-XCS24 xn4 cb sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
-XCF4  xn4 vout4 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
-XCN4  vout4 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1
-Vsh4  vout4 vsh4 0.50
-Ldc4  vsh4 xn4 1e9
-Vinj4 xin4 xn4 dc 0 ac 1
-
-.control
-ac lin 1 10 10
-let g0 = db(v(vout0)/v(xin0))
-echo "gain_05_db = $&g0"
-let g1 = db(v(vout1)/v(xin1))
-echo "gain_07_db = $&g1"
-let g2 = db(v(vout2)/v(xin2))
-echo "gain_09_db = $&g2"
-let g3 = db(v(vout3)/v(xin3))
-echo "gain_11_db = $&g3"
-let g4 = db(v(vout4)/v(xin4))
-echo "gain_13_db = $&g4"
-let dc_gain_db = min(min(min(g0, g1), min(g2, g3)), g4)
-echo "dc_gain_db = $&dc_gain_db"
-.endc
-.end
