@@ -62,6 +62,10 @@ XCnext  nload 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1
 * resonance with Cs and Cf.
 Ldc vout xdut.x 1e9
 
+* The static phase-2 point has no start of its own: at ss and 125 C the
+* solver found no operating point from zero with the extracted core.
+.nodeset v(vout)=0.85 v(xdut.x)=0.80 v(xdut.xamp.v1)=0.85 v(xdut.xamp.v2)=0.9
+
 .control
 set filetype=binary
 

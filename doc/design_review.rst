@@ -145,3 +145,165 @@ simulated, and each is covered as below.
      - trim bench figure code_noise_agree_pct, the share of seeded noisy
        trials that choose the noiseless code (32% at tt, against 9% with
        one conversion a reading); still open on the pending list
+
+3. Cases from the review of the first circuit
+=============================================
+
+The first whole circuit was reviewed by reading its netlists and the
+waveforms of its benches. The table lists each case with the change that
+answers it, the run or row that covers it, and its state after the sign-off
+run named in the README's results table. Items of the design failures document
+hold the attempts and their figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 27 20 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - C1
+     - The headline step peaks 15 to 19% above its final value 10 ns after
+       phi2, and the peak sets the settling
+     - high
+     - none that held. The measured loop gain has zB near 25 MHz and a unity
+       crossing near 77 MHz, and a linear model of that two-integrator shape
+       alone gives about 15% of overshoot, so most of the peak is linear and
+       not a large-signal effect. Bounding v1 (a larger C1 of 40 to 100 fF)
+       cut the peak to 12 to 14% and did not settle sooner
+     - trim bench figure peak_pct at every corner; row settling
+     - wrong in part, open
+   * - C2
+     - The trim does not reach the slow tail, and vbc is a slow node inside
+       the signal path
+     - high
+     - vbc from a diode replica on a poly resistor at 40 uA, which recovers
+       within about 20 ns, and C2 placed again so that the residual at 60 ns
+       crosses zero inside the codes at every process. The residual still
+       drifts with temperature and supply, so the held code misses at the hot
+       and cold corners (failures, items 10 and 13)
+     - trim bench at every corner; rows trim_code and settling;
+       trim_noise_choice
+     - fixed at 27 C, open over temperature
+   * - C3
+     - An input below the range winds v1 and v2 up the other way, and the next
+       conversion is 1.1% off at ss_cold
+     - high
+     - none built. A smaller C2 helped the over-range case only, restore
+       switches in phase 1 made the step much worse, and simple clamps were
+       too loose or needed a gate below 0 V (failures, item 14)
+     - residue and powerup benches with an under-range and an over-range
+       conversion at every corner; rows function and powerup
+     - open
+   * - C4
+     - The DC gain collapses over mismatch at ss_cold at a high output
+     - high
+     - a 35 uA standing current into vout centres OTA3's share at every corner
+       (failures, item 12)
+     - gain bench, rows dc_gain_mismatch and dc_gain_mismatch_ss_cold
+     - one sample of 30 missed at ss_cold, open
+   * - C5
+     - The triode level shifters rise at the hot corners, and headroom is
+       negative at ff_hot
+     - high
+     - poly-resistor level shifters, tails 1.5 times wider and GMO's pair at
+       176 um (failures, item 11)
+     - headroom bench, row headroom at every corner
+     - fixed
+   * - C6
+     - The gain error rests on Cf drawn short against a feedthrough between x
+       and vout that moves with the corner
+     - medium
+     - the gain error is judged with the extracted core. The feedthrough was
+       traced to GMO's input capacitance seen through the cascode's finite
+       isolation, and no fix that kept the settling was found (failures,
+       item 16)
+     - row gain_error on the extracted core
+     - open
+   * - C7
+     - S_fb's offset takes the top residue to about 1.344 V, above the gain
+       bench's 1.3 V
+     - medium
+     - the gain bench has a level at 1.37 V, 1.3 V plus the largest common
+       offset of the stage bench at any corner (62.6 mV at ff_cold)
+     - own row dc_gain_top
+     - covered
+   * - C8
+     - The trim bench judged the first conversion, with the boost capacitors
+       still empty
+     - low
+     - the trim bench judges the second conversion of its run
+     - trim bench and its tests
+     - fixed
+   * - C9
+     - The noise estimate leaves out the reset's correlated sampling
+     - medium
+     - each amplifier noise source is now combined over both phases with the
+       charge left on the summing node, as the noise bench and the README state.
+       Flicker noise is a small part, and OTA1's thermal noise over the loop's
+       band dominates, so the estimate rose instead of falling
+     - noise bench, stretch row noise_stretch
+     - wrong in part, stretch row missed
+
+The change of the bias network (poly-resistor level shifters, a 40 uA vbc
+branch, the standing current into vout, and wider tails and GMO pair) was then
+read by one reviewer who had no part in it and had only the specification and
+the changed cells. Its findings are the rows below, in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 27 20 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - V1
+     - vbn, charged by 10 uA, reaches its level about 1.8 us after the supply
+       ramp at ss_cold, and the first residue after power-up is 0.178 V
+       instead of 1.30 V
+     - high
+     - the vbn branch at 40 uA (failures, item 15)
+     - row powerup at ss_cold
+     - fixed
+   * - V2
+     - After an out-of-range conversion v2 is still more than 0.4 V from its
+       level at the next sample, and the standing current adds to it at ff_hot
+     - high
+     - none built (failures, item 14)
+     - rows function and powerup
+     - open
+   * - V3
+     - The standing current only shifts OTA3's window, and its own mismatch
+       (1.8 uA sigma at ss_cold) adds to the offset currents, so one sample of
+       30 falls to 78.5 dB at ss_cold
+     - high
+     - none kept (failures, item 12). A larger mirror for the standing current
+       was not built
+     - row dc_gain_mismatch_ss_cold
+     - open
+   * - V4
+     - The poly level shift follows the resistor corner, and with high
+       resistors at ff and 125 C the output cascodes leave saturation
+       (headroom -37 mV)
+     - medium
+     - none built (failures, item 18)
+     - crossing runs outside CI; listed as crossing_ff_hot_high_rc
+     - open
+   * - V5
+     - The headroom bench reads tails and cascodes only, not the input pairs
+       or the standing current's device, so GMO's pair at ss with low
+       resistors (6 to 11 mV into triode) passes it
+     - low
+     - none yet; the crossing case V4 is listed
+     - headroom bench
+     - open
+
+Two faults were found on the way and are fixed. The tail line vbn took 2.5 us
+to charge at power-up at ss_cold (failures, item 15), and Magic's one device a
+finger made the extracted core too large to simulate in parallel (item 17).

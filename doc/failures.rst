@@ -252,3 +252,24 @@ mismatch samples in parallel were then killed for lack of memory. The benches
 now simulate the extraction with parallel fingers merged into one device each
 (38 devices) and shorted dummies dropped, written by scripts/merge_fingers.py
 with every parasitic capacitor kept.
+
+18. Crossings of the corners (one case open)
+============================================
+
+Each block's shortest bench was run once outside CI, on the extracted core,
+at the crossings that the ranges allow: ss at -40 C and 1.9 V; ss with low
+resistors and capacitors at -40 C and 125 C (1.7 V); ff with high resistors
+and capacitors at -40 C (1.9 V) and 125 C (1.7 V). ff at 125 C and 1.7 V is the
+ff_hot corner. The benches were headroom, gain, switch and ctrl, with headers
+written for these conditions.
+
+The control logic gave no errors at any crossing. The switches stayed under 74
+ohm (bootstrapped) and 132 ohm (plain), and the DC gain at or above 91.8 dB.
+The headroom was +11.6 mV or more at four crossings but -36.7 mV at ff, 125 C
+with high resistors, where GMF's and GMO's output cascodes leave saturation at
+a 0.5 V output. The poly level shift is IREF times a resistor that moves by
+about 14% with its own corner, and the cascodes need a shift of at most about
+0.37 V while GMO's pair needs at least about 0.25 V, so no single value holds
+both crossings. The case stays listed on the pending list as
+crossing_ff_hot_high_rc. A shift that tracks the devices (a current of the
+form V/R through the same poly) is the fix that was not built.

@@ -34,12 +34,12 @@ sign-off configuration lists.
 
 | Cell | File | Contents |
 |---|---|---|
-| elacas_core | cells/elacas_core.spice | OTA1, OTA2, OTA3 with its trim mirrors, GMF, GMO |
-| elacas_bias | cells/elacas_bias.spice | mirror network from IREF, references VB, VB3, VBC |
+| elacas_core | cells/elacas_core.spice, layout/elacas_core.py | OTA1, OTA2, OTA3 with its trim mirrors, GMF, GMO; drawn |
+| elacas_bias | cells/elacas_bias.spice | mirror network from IREF, references VB, VB3, VBC on poly-resistor level shifts, standing current into the output |
 | elacas_switch | cells/elacas_switch.spice | transmission gate with a bootstrapped NMOS gate |
 | elacas_tg | cells/elacas_tg.spice | plain transmission gate, for VREFN |
 | elacas_ctrl | rtl/elacas_ctrl.sv | switch enables, decision register, trim buffers |
-| elacas_amp | cells/elacas_amp.spice | core, bias, stage loads and wire loads |
+| elacas_amp | cells/elacas_amp.spice | core, bias, stage loads and wire loads outside the core |
 | elacas | cells/elacas.spice | the stage: Cs, Cf, switches, control, amplifier |
 
 ## 2 Ports
@@ -121,31 +121,56 @@ the corner's process, and held at the corner's own temperature and supply.
 The code is chosen once for each part, at 27 C and 1.8 V, and held over
 temperature and supply. The headline conversion (VIN = 1.3 V with dac_p, the
 next stage's capacitor held at VREFM in phase 1) is applied at each code with a
-phase 2 held for 300 ns. The next stage's capacitor is read 60 ns after phi2
-rises and again at the end of phase 2, and the difference in % of the 0.5 V
-step is the residual overshoot of that code. The first reading comes after the
-main response has rung down, so that it holds the slow tail of the doublet that
-the trim cancels. Each reading is the average of
-10,000 conversions, because a single reading is buried in the amplifier's
-noise. The code with the smallest magnitude of residual overshoot is chosen,
-and the lower code on a tie.
+phase 2 held for 300 ns, after one conversion that charges the boost
+capacitors. The next stage's capacitor is read 60 ns after phi2 rises and again
+at the end of phase 2, and the difference in % of the 0.5 V step is the
+residual overshoot of that code. The first reading comes after the main
+response has rung down, so that it holds the slow tail of the doublet that the
+trim cancels. Each reading is the average of 10,000 conversions, because a
+single reading is buried in the amplifier's noise. The code with the smallest
+magnitude of residual overshoot is chosen, and the lower code on a tie.
 
-## 5 Building and testing
+## 5 Drawn core
+
+elacas_core is drawn by layout/elacas_core.py, a klayout.db script that reads
+the device sizes from cells/elacas_core.spice, so that a resize follows into
+the layout and its LVS. Every input pair is drawn in common centroid (ABBA)
+with a dummy finger at each end, and OTA3's base tail units and the units of
+each trim bit are interleaved in one array with a common centroid. Taps lie
+within 15 um of every diffusion. The core measures 204 x 182 um. Its own
+configuration, signoff/elacas_core.toml, passes DRC in both decks, LVS and
+extraction, and holds the core's open-loop DC gain at tt, ss_cold and ff_hot.
+A planted layout fault (a metal-2 track one grid step too close) is caught by
+its DRC.
+
+Magic extracts one transistor for every finger, and a bench with six copies of
+the core then needed about 3 GB. scripts/merge_fingers.py merges the parallel
+fingers of the extraction into one device each and drops the shorted dummies,
+keeping every parasitic capacitor, and both configurations simulate that
+netlist. The benches of signoff/elacas.toml all run on the extracted core,
+while the bias network, switches and logic stay schematic.
+
+![Drawn core](doc/elacas_core.png)
+
+## 6 Building and testing
 
 The build needs the SKY130 PDK under $PDK_ROOT, ngspice, Yosys, Icarus Verilog,
-Python 3 with NumPy and pytest, and `signoff`, the sign-off command that the
-project needs and does not contain. `signoff` judges every row of the
-specification. Only a run whose last line is SIGNOFF PASS is signed off.
+KLayout's Python module (the klayout package), Python 3 with NumPy and pytest,
+and `signoff`, the sign-off command that the project needs and does not
+contain. `signoff` judges every row of the specification. Only a run whose
+last line is SIGNOFF PASS is signed off.
 
 | Command | What it does |
 |---|---|
-| `make` | synthesises the control logic to kit cells and runs the headline step at tt with the trim search |
+| `make` | synthesises the control logic, draws and extracts the core, and runs the headline step at tt with the trim search |
+| `make layout` | draws the core into build/gds and writes its merged extraction into build/merged |
+| `make layout-plot` | draws doc/elacas_core.png from the GDS |
 | `make test` | builds everything, runs the project's own tests, runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
 
 signoff/pending lists every row that is not met yet, with its best figure, and
 every part of the specification that is not built yet.
 
-## 6 Documents
+## 7 Documents
 
 doc/design_review.rst holds the review findings on the plan with the run that
 covers each. doc/failures.rst holds the design failures met so far, with their
