@@ -12,7 +12,11 @@ Frequency plan
 The derivation of the plan's amplifier section was redone with the sized
 devices. The block figures come from the blocks bench at tt, code 4, with the
 output held at 0.9 V (``signoff sim signoff/elacas.toml blocks --corner tt``).
-The transconductances and conductances are the devices' operating-point values.
+The transconductances and conductances in this section were the devices'
+operating-point values of the first circuit. The blocks bench now reads each
+stage's short-circuit transconductance and output conductance from small-signal
+transfers instead, because the extracted core has no device names to probe, and
+the table has not been redone for the present sizes.
 C1 and C2 are taken from each inner stage's gain at 10 MHz, so they hold the
 Miller terms, and CL from the output's response at 100 MHz. Cx was not
 measured and is estimated at 0.3 pF from the gate areas on x.

@@ -65,40 +65,47 @@ Every row of the specification and the project's own rows are listed below,
 with the figure at tt and the worst figure over the five corners (or over the
 30 mismatch samples). The table is written by scripts/results_table.py, which
 sets the tt figure from the run's spec/values.csv beside the worst figure and
-status of signoff's own spec/table.md. Rows that are missed stand on signoff/pending with their
-reason. Every figure is from the schematic, since no layout is drawn yet.
+status of signoff's own spec/table.md. Rows that are missed stand on
+signoff/pending with their reason. Every figure comes from the extracted
+layout of elacas_core, with the bias network, switches and control logic
+simulated from their schematics. signoff words the status of such a mixed run
+as "on the schematic". The core's own row, its open-loop DC gain at tt, ss_cold
+and ff_hot, passes in signoff/elacas_core.toml.
 
 | Row | Limit | Unit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|---|
-| dc_gain | at least 84 | dB | 101.6 | 91.43 | ss_cold | met on the schematic |
-| phase_margin | at least 55 | deg | 75.16 | 71.268 | ss_cold | met on the schematic |
-| settling | at most 40 | ns | 37.61 | 58.307 | ss_hot | missed on the schematic |
-| gain_error | at most 0.05 | % | 0.02615 | 0.098062 | ff_hot | missed on the schematic |
-| offset_sigma | at most 5 | mV | 2.105 | 2.1052 | tt, sigma of 30 samples | met on the schematic |
-| supply_current | at most 1.4 | mA | 1.298 | 1.2983 | tt | met on the schematic |
+| dc_gain | at least 84 | dB | 104.1 | 95.969 | ff_hot | met on the schematic |
+| phase_margin | at least 55 | deg | 76.11 | 73.377 | ss_cold | met on the schematic |
+| settling | at most 40 | ns | 39.45 | 90.893 | ss_hot | missed on the schematic |
+| gain_error | at most 0.05 | % | 0.04971 | 0.22305 | ff_hot | missed on the schematic |
+| offset_sigma | at most 5 | mV | 1.629 | 1.6289 | tt, sigma of 30 samples | met on the schematic |
+| supply_current | at most 1.4 | mA | 1.38 | 1.3798 | tt | met on the schematic |
 | model_agreement | at most 15 | % |  |  |  | not measured |
-| function_typical | at most 0.1 | % | 0.03616 | 0.036163 | tt | met on the schematic |
-| function | at most 0.1 | % | 0.2808 | 0.28207 | ff_hot | missed on the schematic |
-| reset_phase_margin | at least 45 | deg | 76.65 | 75.291 | ff_cold | met on the schematic |
-| powerup | at most 0.1 | % | 0.1005 | 0.19311 | ss_cold | missed on the schematic |
+| function_typical | at most 0.1 | % | 0.04138 | 0.041375 | tt | met on the schematic |
+| function | at most 0.1 | % | 0.3684 | 1.1673 | ff_hot | missed on the schematic |
+| reset_phase_margin | at least 45 | deg | 74.08 | 70.826 | ff_hot | met on the schematic |
+| powerup | at most 0.1 | % | 0.351 | 1.0631 | ff_hot | missed on the schematic |
 | logic_bench | at most 0 |  | 0 | 0 | tt | met |
 | flow_violations | at most 0 |  |  |  |  | not measured |
 | flow_setup_slack | at least 0 | ns |  |  |  | not measured |
 | flow_hold_slack | at least 0 | ns |  |  |  | not measured |
-| settling_stretch | at most 30 | ns | 37.61 | 58.307 | ss_hot | missed on the schematic (stretch) |
-| noise_stretch | at most 150 | uV | 645.5 | 668.59 | ff_hot temp=125 | missed on the schematic (stretch) |
+| settling_stretch | at most 30 | ns | 39.45 | 90.893 | ss_hot | missed on the schematic (stretch) |
+| noise_stretch | at most 150 | uV | 744.9 | 798.23 | ff_cold temp=125 | missed on the schematic (stretch) |
 | switch_ron | at most 200 | ohm | 48.72 | 71.807 | ss_hot | met on the schematic |
 | switch_ron_tg | at most 200 | ohm | 71.65 | 131.86 | ss_hot | met on the schematic |
 | switch_ron_fb | at most 100 | ohm | 48.53 | 71.807 | ss_hot | met on the schematic |
-| headroom | at least 0 | V | 0.01094 | -0.043507 | ff_hot | missed on the schematic |
-| trim_code | at least 1, at most 6 |  | 3 | 5 | ss_cold | met on the schematic |
-| dc_gain_mismatch | at least 84 | dB |  | 95.554 | tt sample 3 | met on the schematic |
+| headroom | at least 0 | V | 0.03356 | 0.013182 | ss_cold | met on the schematic |
+| trim_code | at least 1, at most 6 |  | 4 | 2 | ss_cold | met on the schematic |
+| dc_gain_mismatch | at least 84 | dB |  | 101.02 | tt sample 19 | met on the schematic |
+| dc_gain_mismatch_ss_cold | at least 84 | dB |  | 78.528 | ss_cold sample 27 | missed on the schematic |
+| dc_gain_top | at least 84 | dB | 103.1 | 95.211 | ff_hot | met on the schematic |
 | ctrl_levels | at most 0 |  | 0 | 0 | tt | met on the schematic |
 
-Figures from `signoff run signoff/elacas.toml` on the schematic netlists (2026-12-25, the cells of this revision).
+Figures from `signoff run signoff/elacas.toml` on the cells of this revision, with the extracted core (2026-12-25).
 
-The headline step at tt with the chosen code is plotted below. The plot is
-drawn by scripts/plot_step.py from the trim bench's record of the same run.
+The headline step at tt with the chosen code (4) is plotted below, with the
+extracted core. The plot is drawn by scripts/plot_step.py from the trim bench's
+record of the same run.
 
 ![Headline step at tt](doc/step_tt.png)
 
