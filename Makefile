@@ -17,7 +17,7 @@ include layout/layout.mk
 # The trim bench applies the 0.5 V headline step at every code and settles the
 # chosen one, so it is the headline run.
 
-step: logic
+step: logic layout
 	signoff sim signoff/elacas.toml trim --corner tt
 
 # -----------------------------------------------------------------------------
