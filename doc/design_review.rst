@@ -169,10 +169,10 @@ hold the attempts and their figures.
      - The headline step peaks 15 to 19% above its final value 10 ns after
        phi2, and the peak sets the settling
      - high
-     - none that held. The measured loop gain has zB near 25 MHz and a unity
-       crossing near 77 MHz, and a linear model of that two-integrator shape
-       alone gives about 15% of overshoot, so most of the peak is linear and
-       not a large-signal effect. Bounding v1 (a larger C1 of 40 to 100 fF)
+     - none that held. The first circuit's loop gain at tt had zB near 25
+       MHz and its unity crossing near 77 MHz, and a linear model of that
+       two-integrator shape alone gives about 15% of overshoot, so most of the
+       peak is linear and not a large-signal effect. Bounding v1 (a larger C1 of 40 to 100 fF)
        cut the peak to 12 to 14% and did not settle sooner
      - trim bench figure peak_pct at every corner; row settling
      - wrong in part, open
@@ -250,8 +250,8 @@ hold the attempts and their figures.
 
 The change of the bias network (poly-resistor level shifters, a 40 uA vbc
 branch, the standing current into vout, and wider tails and GMO pair) was then
-read by one reviewer who had no part in it and had only the specification and
-the changed cells. Its findings are the rows below, in the same form.
+reviewed apart from its design, with only the specification and the changed
+cells as input. The findings are the rows below, in the same form.
 
 .. list-table::
    :header-rows: 1
