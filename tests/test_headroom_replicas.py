@@ -173,33 +173,25 @@ def test_replicas_sit_on_the_amplifiers_nets():
     assert hookup_faults(AMP, CORE, BENCH) == []
 
 
-@pytest.mark.parametrize("old, new, fault", [
-    ("XM1T    o1t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=94.5",
+@pytest.mark.parametrize("changed_file, old, new, fault", [
+    ("core", "XM1T    o1t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=94.5",
      "XM1T    o1t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=95", "xm1t: sizes"),
-    ("XMFCB   vout   vbc    fo ", "XMFCB   vout   vbc    fx ", "xmfcb: nets"),
-    ("XMOT    ot     vbn ", "XMOTX   ot     vbn ", "xmot has no device"),
-    ("\n.ends elacas_core",
+    ("core", "XMFCB   vout   vbc    fo ", "XMFCB   vout   vbc    fx ", "xmfcb: nets"),
+    ("core", "XMOT    ot     vbn ", "XMOTX   ot     vbn ", "xmot has no device"),
+    ("core", "\n.ends elacas_core",
      "\nXMNEW   ot     vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1 as=1 pd=1 ps=1\n.ends elacas_core",
      "xmnew (gate vbn) has no replica"),
+    ("bench", "XM2T    o2t_copy   vbn_copy", "XM2T    o1t_copy   vbn_copy", "xm2t: nets"),
+    ("bench", "Efo     fo_copy    0  fo ", "Efo     fo_copy    0  fd ", "fo_copy copies fd"),
 ])
-def test_a_changed_core_is_caught(tmp_path, old, new, fault):
-    text = CORE.read_text()
+def test_a_change_on_either_side_is_caught(tmp_path, changed_file, old, new, fault):
+    source = CORE if changed_file == "core" else BENCH
+    text = source.read_text()
     assert old in text
-    changed = tmp_path / "elacas_core.spice"
+    changed = tmp_path / source.name
     changed.write_text(text.replace(old, new, 1))
-    assert any(found.startswith(fault) for found in replica_faults(changed, BENCH))
-
-
-@pytest.mark.parametrize("old, new, fault", [
-    ("XM2T    o2t_copy   vbn_copy", "XM2T    o1t_copy   vbn_copy", "xm2t: nets"),
-    ("Efo     fo_copy    0  fo ", "Efo     fo_copy    0  fd ", "fo_copy copies fd"),
-])
-def test_a_changed_replica_is_caught(tmp_path, old, new, fault):
-    text = BENCH.read_text()
-    assert old in text
-    changed = tmp_path / "headroom.sp"
-    changed.write_text(text.replace(old, new, 1))
-    assert any(found.startswith(fault) for found in replica_faults(CORE, changed))
+    core, bench = (changed, BENCH) if changed_file == "core" else (CORE, changed)
+    assert any(found.startswith(fault) for found in replica_faults(core, bench))
 
 
 def test_a_replica_on_another_amplifiers_net_is_caught(tmp_path):
