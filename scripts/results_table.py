@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# results_table.py  README results table from a signoff run
+# results_table.py  results tables from signoff runs
 # =============================================================================
 
 import argparse
@@ -60,17 +60,44 @@ def read_signoff_table(path):
     return table
 
 
-def table(rows, typical, judged, run):
-    lines = ["| Row | Limit | Unit | tt | Worst | Where | Status |", "|---|---|---|---|---|---|---|"]
+def entries(rows, typical, judged, beside=None):
+    """Each row's cells: name, limit, unit, tt, worst, where, status, and the
+    worst figure and its corner from a second run when one is given."""
+    result = []
     for row in rows:
         entry = judged.get(row["about"])
         if entry is None:
             raise TableError(f"row {row['name']} is missing from signoff's table")
         tt = f"{typical[row['name']]:.4g}" if row["name"] in typical else ""
-        lines.append(f"| {row['name']} | {entry['limit']} | {entry['unit']} | {tt} | {entry['worst']} "
-                     f"| {entry['where']} | {entry['status']} |")
+        cells = [row["name"], entry["limit"], entry["unit"], tt, entry["worst"], entry["where"], entry["status"]]
+        if beside is not None:
+            other = beside.get(row["about"])
+            if other is None:
+                raise TableError(f"row {row['name']} is missing from the second run's table")
+            cells += [other["worst"], other["where"]]
+        result.append(cells)
+    return result
+
+
+def table(rows, typical, judged, run, beside=None):
+    header = ["Row", "Limit", "Unit", "tt", "Worst", "Where", "Status"]
+    if beside is not None:
+        header += ["Schematic worst", "Where"]
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    for cells in entries(rows, typical, judged, beside):
+        lines.append("| " + " | ".join(cells) + " |")
     lines.append("")
     lines.append(f"Figures from {run}.")
+    return "\n".join(lines)
+
+
+def list_table(rows, typical, judged, beside):
+    """The same rows as an rst list-table, for the datasheet."""
+    header = ["Row", "Limit", "Unit", "tt", "Worst", "Where", "Status", "Schematic worst", "Where"]
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [header] + entries(rows, typical, judged, beside):
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" if cell else "     -" for cell in cells[1:]]
     return "\n".join(lines)
 
 
@@ -78,11 +105,23 @@ def main():
     parser = argparse.ArgumentParser(description="Print the results table of a signoff run.")
     parser.add_argument("config", type=Path)
     parser.add_argument("spec", type=Path, help="the run's spec folder, with table.md and values.csv")
-    parser.add_argument("--run", required=True, help="words naming the run, for the table's last line")
+    parser.add_argument("--run", help="words naming the run, for the table's last line")
+    parser.add_argument("--schematic", type=Path, help="spec folder of a run on the schematic core, set beside")
+    parser.add_argument("--rst", action="store_true", help="an rst list-table for the datasheet")
     args = parser.parse_args()
+    if args.rst and args.schematic is None:
+        parser.error("--rst needs --schematic")
+    if not args.rst and not args.run:
+        parser.error("--run is needed for the README table")
     try:
-        print(table(read_rows(args.config), read_typical(args.spec / "values.csv"),
-                    read_signoff_table(args.spec / "table.md"), args.run))
+        rows = read_rows(args.config)
+        typical = read_typical(args.spec / "values.csv")
+        judged = read_signoff_table(args.spec / "table.md")
+        beside = read_signoff_table(args.schematic / "table.md") if args.schematic else None
+        if args.rst:
+            print(list_table(rows, typical, judged, beside))
+        else:
+            print(table(rows, typical, judged, args.run, beside))
     except (TableError, OSError, tomllib.TOMLDecodeError, KeyError) as error:
         sys.exit(f"results_table: {error}")
 

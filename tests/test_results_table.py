@@ -78,3 +78,35 @@ def test_garbled_signoff_table_fails(tmp_path):
     path.write_text("\n".join(source + [source[2]]) + "\n")
     with pytest.raises(results_table.TableError):
         results_table.read_signoff_table(path)
+
+
+def test_schematic_run_beside():
+    beside = results_table.read_signoff_table(CASES / "results_table_schematic.md")
+    text = results_table.table(ROWS, results_table.read_typical(CASES / "results_values.csv"),
+                               results_table.read_signoff_table(CASES / "results_table.md"), "run X", beside)
+    assert text.splitlines()[0].endswith("| Status | Schematic worst | Where |")
+    assert line_of(text, "gain") == ("| gain | at least 84 | dB | 90 | 80 | ss_cold | missed on the schematic "
+                                     "| 86 | ff_hot |")
+    assert line_of(text, "time").endswith("| 45 | ss_cold | missed on the schematic | 38 | tt |")
+    assert line_of(text, "model").endswith("| not measured |  |  |")
+
+
+def test_list_table_for_the_datasheet():
+    beside = results_table.read_signoff_table(CASES / "results_table_schematic.md")
+    text = results_table.list_table(ROWS, results_table.read_typical(CASES / "results_values.csv"),
+                                    results_table.read_signoff_table(CASES / "results_table.md"), beside)
+    lines = text.splitlines()
+    assert lines[0] == ".. list-table::"
+    start = lines.index("   * - time")
+    assert lines[start + 1:start + 9] == ["     - at most 40", "     - ns", "     - 35", "     - 45",
+                                          "     - ss_cold", "     - missed on the schematic", "     - 38",
+                                          "     - tt"]
+
+
+def test_row_missing_from_schematic_table_fails(tmp_path):
+    path = tmp_path / "table.md"
+    source = (CASES / "results_table_schematic.md").read_text().splitlines()
+    path.write_text("\n".join(source[:3]) + "\n")
+    beside = results_table.read_signoff_table(path)
+    with pytest.raises(results_table.TableError):
+        results_table.table(ROWS, {}, results_table.read_signoff_table(CASES / "results_table.md"), "run", beside)
