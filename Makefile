@@ -10,6 +10,7 @@ all: logic layout step
 
 include logic/logic.mk
 include layout/layout.mk
+include flow/flow.mk
 
 # -----------------------------------------------------------------------------
 # Headline step at tt

@@ -1,0 +1,9 @@
+# =============================================================================
+# flow.mk  OpenROAD flow of the control logic
+# =============================================================================
+
+.PHONY: flow
+
+# The bench removes build/flow and runs the whole flow on every call.
+flow: logic
+	python3 scripts/flow.py
