@@ -11,6 +11,7 @@ all: logic layout step
 include logic/logic.mk
 include layout/layout.mk
 include flow/flow.mk
+include doc/plots.mk
 
 # -----------------------------------------------------------------------------
 # Headline step at tt
