@@ -12,6 +12,7 @@ include logic/logic.mk
 include layout/layout.mk
 include flow/flow.mk
 include doc/plots.mk
+include model/model.mk
 
 # -----------------------------------------------------------------------------
 # Headline step at tt

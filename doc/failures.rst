@@ -273,3 +273,34 @@ about 14% with its own corner, and the cascodes need a shift of at most about
 both crossings. The case stays listed on the pending list as
 crossing_ff_hot_high_rc. A shift that tracks the devices (a current of the
 form V/R through the same poly) is the fix that was not built.
+
+19. Model agreement at the cold and slow corners (open)
+=======================================================
+
+The model bench compares the 0.03% settling time of the stage model with the
+transistors' at the same corner and trim code. The tail that sets the
+transistors' settling is 0.01 to 0.05% of the step, so a model error of 0.01%
+in the tail moves the crossing by tens of ns. Every parameter is taken from a
+block simulation at the corner and code, and none was tuned by hand. These
+extractions were tried, each at all five corners with the model bench:
+
+* The blocks bench as it was, at a 0.9 V output, with its capacitances and one
+  output conductance. 79.6 ns against 39.5 ns at tt. The model's crossover
+  came out at 112 MHz against the measured 80.8 MHz, because OTA1's mirror
+  pole turns GMF's current against GMO's near the crossover.
+* The output capacitance fitted to the blocks bench's loop near the crossover,
+  and the output conductance over the range from the gain bench's five levels.
+  66.8% at tt, 40.7% at ss_cold, 28.0% at ss_hot, 46.9% at ff_cold and 31.2%
+  at ff_hot. The model's residual at 60 ns sat about 3.5 codes above the
+  transistors'.
+* The blocks bench at the step's final level of 1.3 V, with C1 and C2 taken
+  with their neighbouring nodes held, so that OTA3's Miller term, absent in the
+  tail, is left out. 5.7% at tt, 23.6% at ss_cold, 20.3% at ss_hot, 40.8% at
+  ff_cold and 11.9% at ff_hot. The hot tails now agree (+0.063% against
+  +0.065% at 60 ns at ss_hot, +0.091% against +0.103% at ff_hot), while at
+  ff_cold the transistors' tail stays more negative (-0.033% against -0.014%),
+  and the model rings less at 30 to 40 ns because its first-order stages have
+  no mirror pole.
+
+The third extraction is kept, and the model_agreement row stays on the pending
+list with its figures.

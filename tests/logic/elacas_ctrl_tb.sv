@@ -81,18 +81,7 @@ module elacas_ctrl_tb;
             fail(label, $sformatf("trim %b gives tr %b tr_b %b", trim, tr, tr_b));
     endtask
 
-    // Rules that hold at every instant, not only at the end of a step
-    always @(s_in, s_fb, s_rp, s_rm, s_rn, phi1, phi1e, phi2) begin
-        #SETTLE;
-        if ((s_in || s_fb) && (s_rp || s_rm || s_rn))
-            fail("monitor", "a sampling switch and a reference switch are on together");
-        if (s_rp + s_rm + s_rn > 1)
-            fail("monitor", "two reference switches are on");
-        if ((s_rp || s_rm || s_rn) && !(phi2 && !phi1 && !phi1e))
-            fail("monitor", "a reference switch is on outside phi2 alone");
-        if ((s_in && !(phi1 && !phi2)) || (s_fb && !(phi1e && !phi2)))
-            fail("monitor", "a sampling switch is on outside its phase");
-    end
+    `include "enable_windows.svh"
 
     // -------------------------------------------------------------------------
     // Stimulus

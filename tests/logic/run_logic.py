@@ -15,7 +15,14 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 KIT_VERILOG = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                            "sky130A/libs.ref/sky130_fd_sc_hd/verilog")
 
-BENCHES = ["elacas_ctrl_tb", "elacas_ctrl_reset_tb"]
+MODEL = os.path.join(ROOT, "model", "elacas_model.sv")
+
+# bench and the sources that it needs beside the design
+BENCHES = {
+    "elacas_ctrl_tb":       [],
+    "elacas_ctrl_reset_tb": [],
+    "elacas_stage_tb":      [MODEL],
+}
 
 
 class BenchError(Exception):
@@ -49,8 +56,8 @@ def parse_result(text, returncode=0):
 # Compile and run
 # -----------------------------------------------------------------------------
 
-def run_bench(view, bench, design, work):
-    sources = [design, os.path.join(HERE, bench + ".sv")]
+def run_bench(view, bench, design, work, extra=()):
+    sources = [design, *extra, os.path.join(HERE, bench + ".sv")]
     defines = []
     if view == "gates":
         sources = [os.path.join(KIT_VERILOG, "primitives.v"),
@@ -62,7 +69,7 @@ def run_bench(view, bench, design, work):
 
     image = os.path.join(work, f"{view}_{bench}.vvp")
     compile_run = subprocess.run(
-        ["iverilog", "-g2012", *defines, "-s", bench, "-o", image, *sources],
+        ["iverilog", "-g2012", *defines, "-I", HERE, "-s", bench, "-o", image, *sources],
         capture_output=True, text=True)
     if compile_run.returncode != 0:
         raise BenchError("compile error\n" + compile_run.stderr.strip())
@@ -91,9 +98,9 @@ def main():
 
     total = 0
     for view, design in (("rtl", args.rtl), ("gates", args.netlist)):
-        for bench in BENCHES:
+        for bench, extra in BENCHES.items():
             try:
-                text, (checks, failures) = run_bench(view, bench, design, args.work)
+                text, (checks, failures) = run_bench(view, bench, design, args.work, extra)
             except BenchError as error:
                 sys.exit(f"run_logic: {view} {bench}: {error}")
             for line in text.splitlines():

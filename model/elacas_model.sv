@@ -1,0 +1,249 @@
+// =============================================================================
+// elacas_model.sv  timed real-number model of the residue stage
+// =============================================================================
+
+`timescale 1ns / 1ps
+
+module elacas_model #(
+    // Defaults: the model bench at tt, code 4, with the blocks bench at 1.3 V
+    // (signoff sim of the model bench at tt on the extracted core).
+
+    // stages (S, F)
+    parameter real GM1   = 126.111e-6,
+    parameter real G1    = 0.795452e-6,
+    parameter real C1    = 0.385829e-12,
+    parameter real GM2   = 128.474e-6,
+    parameter real G2    = 0.827195e-6,
+    parameter real C2    = 1.46224e-12,
+    parameter real GM3   = 667.857e-6,
+    parameter real GMF   = 2834.84e-6,
+    parameter real GMO   = 5307.81e-6,
+
+    // output conductance at 0.5, 0.7, 0.9, 1.1 and 1.3 V (S)
+    parameter real GL05  = 72.4874e-6,
+    parameter real GL07  = 61.3779e-6,
+    parameter real GL09  = 62.2605e-6,
+    parameter real GL11  = 68.0710e-6,
+    parameter real GL13  = 81.7452e-6,
+
+    // capacitors (F)
+    parameter real CS    = 0.999824e-12,
+    parameter real CF    = 0.499710e-12,
+    parameter real CX    = 0.596519e-12,
+    parameter real CL    = 2.06252e-12,
+    parameter real CB    = 25e-15,
+
+    // output level of the extraction, where the stage currents balance (V)
+    parameter real VOP   = 1.3,
+
+    // short-circuit current limits, highest and lowest (A)
+    parameter real I1HI  = 19.6851e-6,
+    parameter real I1LO  = -16.7668e-6,
+    parameter real I2HI  = 19.8107e-6,
+    parameter real I2LO  = -18.4568e-6,
+    parameter real I3HI  = 98.0310e-6,
+    parameter real I3LO  = -132.663e-6,
+    parameter real IFHI  = 361.616e-6,
+    parameter real IFLO  = -344.313e-6,
+    parameter real IOHI  = 597.889e-6,
+    parameter real IOLO  = -655.880e-6,
+
+    // trim code of the extraction, and the integration step (ns)
+    parameter int  CODE  = 4,
+    parameter real STEP  = 0.01
+) (
+    input  real        vin, vcmx, vrefp, vrefm, vrefn,
+    input  logic       s_in, s_fb, s_rp, s_rm, s_rn,
+    input  logic [2:0] tr,
+    output real        vout
+);
+
+    localparam real DT = STEP * 1e-9;
+
+    // -------------------------------------------------------------------------
+    // Output conductance over the range
+    // -------------------------------------------------------------------------
+    // The conductance is linear between the five levels and flat outside. Its
+    // current is the exact integral from VOP, so that the static current
+    // follows the level and not only the slope at one point.
+
+    real level [0:4];
+    real conductance [0:4];
+    real integral [0:4];
+    real balance;
+
+    initial begin
+        level       = '{0.5, 0.7, 0.9, 1.1, 1.3};
+        conductance = '{GL05, GL07, GL09, GL11, GL13};
+        integral[2] = 0.0;
+        for (int k = 3; k <= 4; k++)
+            integral[k] = integral[k - 1] + 0.5 * (level[k] - level[k - 1]) * (conductance[k] + conductance[k - 1]);
+        for (int k = 1; k >= 0; k--)
+            integral[k] = integral[k + 1] - 0.5 * (level[k + 1] - level[k]) * (conductance[k] + conductance[k + 1]);
+        balance = integral_at(VOP);
+    end
+
+    function automatic real integral_at(input real v);
+        int  k;
+        real slope;
+        if (v <= level[0]) return integral[0] + conductance[0] * (v - level[0]);
+        if (v >= level[4]) return integral[4] + conductance[4] * (v - level[4]);
+        k = v < level[1] ? 0 : v < level[2] ? 1 : v < level[3] ? 2 : 3;
+        slope = (conductance[k + 1] - conductance[k]) / (level[k + 1] - level[k]);
+        return integral[k] + (v - level[k]) * (conductance[k] + 0.5 * slope * (v - level[k]));
+    endfunction
+
+    function automatic real load_current(input real v);
+        return integral_at(v) - balance;
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Transconductors
+    // -------------------------------------------------------------------------
+    // Each pair steers its whole tail at a large input, so its current is
+    // gm v, bent onto the limits of the large-signal sweep by a tanh. The two
+    // sides differ because of mirror errors and the standing output current.
+
+    function automatic real steer(input real linear, input real high, input real low);
+        return linear >= 0.0 ? high * $tanh(linear / high) : low * $tanh(linear / low);
+    endfunction
+
+    // OTA3's tail is 12 base units and 2 units a code step, so it scales as
+    // (6 + tr) / (6 + CODE), and gm3 as its square root. A trim code with an
+    // unknown bit, as from a gate netlist before its first delay, keeps the
+    // last known code.
+    int  code = CODE;
+    real tail3, gm3;
+
+    always @(tr)
+        if (!$isunknown(tr))
+            code = tr;
+
+    always @(code) begin
+        tail3 = (6.0 + code) / (6.0 + CODE);
+        gm3   = GM3 * $sqrt(tail3);
+    end
+
+    initial begin
+        tail3 = 1.0;
+        gm3   = GM3;
+    end
+
+    // -------------------------------------------------------------------------
+    // State
+    // -------------------------------------------------------------------------
+    // v1 and v2 are the inner stage levels less their balanced levels. qx, qo
+    // and qb are the charges on x, vout and cb, which an open switch keeps.
+
+    real x, cb, v1, v2;
+    real qx, qo, qb;
+    real i1, i2, iout;
+    bit  started = 0;
+
+    function automatic real charge_x();
+        return CS * (x - cb) + CF * (x - vout) + CX * x;
+    endfunction
+
+    function automatic real charge_out();
+        return CF * (vout - x) + CL * vout;
+    endfunction
+
+    function automatic real charge_b();
+        return CS * (cb - x) + CB * cb;
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Switched network
+    // -------------------------------------------------------------------------
+    // Node voltages from the charges and the switches. A closed S_fb joins x
+    // and vout into one node with their summed charge, and a closed bottom
+    // switch sets cb. With every switch open the three charges hold.
+
+    task automatic redistribute();
+        int   closed;
+        real  source, share, a11, a12, a22, r1, r2, det;
+
+        closed = 0;
+        source = 0.0;
+        if (s_in === 1'b1) begin closed++; source += vin;   end
+        if (s_rp === 1'b1) begin closed++; source += vrefp; end
+        if (s_rm === 1'b1) begin closed++; source += vrefm; end
+        if (s_rn === 1'b1) begin closed++; source += vrefn; end
+
+        if (closed > 0) begin
+            // two closed bottom switches short their sources, taken as equal resistors
+            cb = source / closed;
+            if (s_fb === 1'b1) begin
+                x    = (qx + qo + CS * cb) / (CS + CX + CL);
+                vout = x;
+            end else begin
+                a11  = CS + CF + CX;
+                a12  = -CF;
+                a22  = CF + CL;
+                r1   = qx + CS * cb;
+                r2   = qo;
+                det  = a11 * a22 - a12 * a12;
+                x    = (r1 * a22 - a12 * r2) / det;
+                vout = (a11 * r2 - a12 * r1) / det;
+            end
+        end else begin
+            // cb floats on Cs: cb = (qb + CS x) / (CS + CB)
+            share = CS / (CS + CB);
+            if (s_fb === 1'b1) begin
+                x    = (qx + qo + share * qb) / (CS * (1.0 - share) + CX + CL);
+                vout = x;
+            end else begin
+                a11  = CS * (1.0 - share) + CF + CX;
+                a12  = -CF;
+                a22  = CF + CL;
+                r1   = qx + share * qb;
+                r2   = qo;
+                det  = a11 * a22 - a12 * a12;
+                x    = (r1 * a22 - a12 * r2) / det;
+                vout = (a11 * r2 - a12 * r1) / det;
+            end
+            cb = (qb + CS * x) / (CS + CB);
+        end
+
+        qx = charge_x();
+        qo = charge_out();
+        qb = charge_b();
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Integration
+    // -------------------------------------------------------------------------
+    // Forward Euler at STEP. The fastest loop, the unity-gain reset, has a time
+    // constant near 0.6 ns. Halving STEP from 10 ps moved the tt step's
+    // settling time by 0.05%.
+
+    always #(STEP) begin
+        if (!started) begin
+            started = 1;
+            x    = vcmx;
+            vout = vcmx;
+            cb   = vin;
+            v1   = 0.0;
+            v2   = 0.0;
+            qx   = charge_x();
+            qo   = charge_out();
+            qb   = charge_b();
+        end
+
+        // stage currents
+        i1   = steer(GM1 * (x - vcmx), I1HI, I1LO);
+        i2   = steer(GM2 * v1, I2HI, I2LO);
+        iout = steer(-GMO * (x - vcmx), IOHI, IOLO)
+             + steer(-GMF * v1, IFHI, IFLO)
+             + steer(-gm3 * v2, I3HI * tail3, I3LO * tail3)
+             - load_current(vout);
+
+        // stage nodes and output charge
+        v1 = v1 + DT * (i1 - G1 * v1) / C1;
+        v2 = v2 + DT * (i2 - G2 * v2) / C2;
+        qo = qo + DT * iout;
+
+        redistribute();
+    end
+
+endmodule

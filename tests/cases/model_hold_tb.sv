@@ -1,0 +1,65 @@
+// =============================================================================
+// model_hold_tb.sv  charge hold, residue and trim of the stage model
+// =============================================================================
+
+`timescale 1ns / 1ps
+
+module model_hold_tb;
+
+    real        vin = 1.20, vcmx = 0.80, vrefp = 1.05, vrefm = 0.85, vrefn = 0.65;
+    real        vout;
+    logic       s_in, s_fb, s_rp, s_rm, s_rn;
+    logic [2:0] tr;
+    real        qx, qb, expected;
+    int         checks = 0, failures = 0;
+
+    elacas_model stage (.*);
+
+    task automatic check(string what, bit ok);
+        checks++;
+        if (!ok) begin
+            failures++;
+            $display("FAIL %0t %s", $realtime, what);
+        end
+    endtask
+
+    function automatic real magnitude(real value);
+        return value < 0 ? -value : value;
+    endfunction
+
+    initial begin
+        tr = 3'd4;
+        {s_in, s_fb, s_rp, s_rm, s_rn} = 5'b11000;
+        #45ns s_fb = 1'b0;
+        #1ns  s_in = 1'b0;
+
+        // every switch open, with the input and references moving
+        qx = stage.qx;
+        qb = stage.qb;
+        vin = 0.50;
+        vrefp = 0.90;
+        #20ns;
+        check("charge on x held", magnitude(stage.qx - qx) < 1e-20);
+        check("charge on cb held", magnitude(stage.qb - qb) < 1e-20);
+
+        // phase 2 from VREFP, restored
+        vrefp = 1.05;
+        s_rp = 1'b1;
+        #45ns;
+        expected = 0.80 + 2.0 * (1.20 - 1.05);
+        check($sformatf("residue %.5f V, expected %.5f V", vout, expected), magnitude(vout - expected) < 2e-3);
+
+        // OTA3 follows the trim code: tail (6 + code) / 10 at CODE 4
+        tr = 3'd0;
+        #1ns check($sformatf("code 0 tail scale %.4f", stage.tail3), magnitude(stage.tail3 - 0.6) < 1e-9);
+        tr = 3'd7;
+        #1ns check($sformatf("code 7 tail scale %.4f", stage.tail3), magnitude(stage.tail3 - 1.3) < 1e-9);
+        tr = 3'bx01;
+        #1ns check("an unknown code keeps code 7", magnitude(stage.tail3 - 1.3) < 1e-9);
+
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
