@@ -99,6 +99,9 @@ which settles in 37.6 ns. The model omits the PMOS mirror poles of GMO and GMF,
 the frequency dependence of the Miller terms in C1 and C2, and the cascode
 nodes, and these move both the crossover and the zeros. The trim was therefore
 placed from the large-signal step rather than from this table, as the plan's
-trim procedure does. The timed model of the next step takes its parameters from
-the blocks bench at each corner, and its agreement with the transistors is a
+trim procedure does. The timed real-number model of the datasheet (section 6)
+keeps the same three-pole, two-zero structure, but takes each stage at the
+step's final level of 1.3 V with its neighbouring nodes held, fits CL at the
+crossover, and adds the output conductance over the range and each
+transconductor's large-signal limit. Its agreement with the transistors is a
 row of its own.

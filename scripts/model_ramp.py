@@ -5,15 +5,16 @@
 
 import argparse
 import csv
-import math
 import re
 import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model  # noqa: E402
 
 ROOT        = Path(__file__).resolve().parent.parent
 CONFIG      = "signoff/elacas.toml"
@@ -112,18 +113,10 @@ def bench_figures(path):
     """The model bench's figures from its command log, each exactly once."""
     if not path.is_file():
         raise RampError(f"{path}: no such file")
-    text = path.read_text(errors="replace")
-    values = {}
-    for name in FIGURES:
-        found = re.findall(rf"^{name} = (\S+)\s*$", text, re.MULTILINE)
-        if len(found) != 1:
-            raise RampError(f"{path}: {len(found)} lines of '{name} = number', not one")
-        try:
-            values[name] = float(found[0])
-        except ValueError:
-            raise RampError(f"{path}: {name} is {found[0]!r}") from None
-        if not math.isfinite(values[name]):
-            raise RampError(f"{path}: {name} is {values[name]}")
+    try:
+        values = model.read_figures(path.read_text(errors="replace"), FIGURES, path)
+    except model.ModelError as error:
+        raise RampError(str(error)) from None
     if values["code"] != int(values["code"]) or not 0 <= values["code"] <= 7:
         raise RampError(f"{path}: code {values['code']} is not 0 to 7")
     return values
@@ -136,21 +129,15 @@ def bench_figures(path):
 def extract(corners, config):
     """The model bench at each corner through signoff, PARALLEL at a time."""
     WORK.mkdir(parents=True, exist_ok=True)
-    waiting, running, outcome = list(corners), {}, {}
-    while waiting or running:
-        while waiting and len(running) < PARALLEL:
-            corner = waiting.pop(0)
-            log = open(WORK / f"extract_{corner}.log", "w")
-            command = ["signoff", "sim", config, "model", "--corner", corner,
-                       "--out", f"build/signoff/model_{corner}"]
-            running[corner] = (subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT), log)
-        for corner, (process, log) in list(running.items()):
-            if process.poll() is not None:
-                log.close()
-                outcome[corner] = process.returncode
-                del running[corner]
-        time.sleep(5)
-    return outcome
+
+    def run(corner):
+        command = ["signoff", "sim", config, "model", "--corner", corner,
+                   "--out", f"build/signoff/model_{corner}"]
+        with open(WORK / f"extract_{corner}.log", "w") as log:
+            return subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).returncode
+
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        return dict(zip(corners, pool.map(run, corners)))
 
 
 def ramp(corner, code):

@@ -1,0 +1,1022 @@
+.. ===========================================================================
+.. datasheet.rst  elacas residue stage datasheet
+.. ===========================================================================
+
+=====================================================
+elacas: trimmed gain-of-two residue stage for SKY130
+=====================================================
+
+1. Description
+==============
+
+elacas is the first residue stage of a 10-bit pipeline converter, built in
+SKY130 with nfet_01v8, pfet_01v8 and cap_mim_m3_1. In phase 1 it samples its
+input on Cs (1 pF) while the amplifier is reset in unity gain. In phase 2 it
+switches Cs to the reference that the 1.5-bit decision selects, closes the
+loop through Cf (0.5 pF), and drives the residue VCMX + 2 (VIN - VREF) onto the
+next stage's 1 pF sampling capacitor. The headline figure is a 0.5 V output
+step settled to 0.03% within 40 ns at 10 MS/s.
+
+The amplifier is a cascade of three five-transistor OTAs with no Miller
+capacitor. GMF, driven by the first stage's output v1, and GMO, driven by the
+amplifier's input x, feed the output node directly and place two left-half-plane
+zeros on the two non-dominant poles. A 3-bit binary trim of OTA3's tail keeps
+the low zero on the output pole as process moves them. The code is a static
+pin, chosen once in production from a measured step (section 5).
+
+The stage is built as shown below. Every switch is driven by the synthesised
+control logic, and elacas_bias feeds every tail from IREF.
+
+::
+
+                 S_in (phi1)      Cs 1 pF           Cf 0.5 pF
+       vin  ────────/ ─────┬────||────┬───────────||───────────┬── vout ──/ phi2 ── 1 pF next stage
+       vref ────────/ ─────┘          │ x                      │
+                 S_r (phi2)           ├── OTA1 ─ v1 ─ OTA2 ─ v2 ─ OTA3 ──┤
+                                      │            └──── GMF ──────────┤
+                                      └──────────────── GMO ───────────┘
+       S_fb (phi1e) connects vout to x.  trim[2:0] sets OTA3's tail.
+
+The cells are listed below. elacas_core is drawn and extracted, and the others
+are simulated from their schematics with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+   * - elacas_core
+     - OTA1, OTA2, OTA3 with its trim mirrors, GMF and GMO (drawn)
+   * - elacas_bias
+     - mirror network from IREF, poly-resistor level shifts for VB, VB3 and
+       VBC, standing current into the output
+   * - elacas_switch
+     - transmission gate with a bootstrapped NMOS gate
+   * - elacas_tg
+     - plain transmission gate, for VREFN
+   * - elacas_ctrl
+     - switch enables, decision register and trim buffers (SystemVerilog,
+       synthesised to sky130_fd_sc_hd)
+   * - elacas_amp, elacas
+     - the amplifier with its bias and loads, and the whole stage
+
+2. Ports
+========
+
+The ports of the top cell are listed below. Clocks, decision, reset and trim
+are 1.8 V logic levels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.7 to 1.9 V
+   * - vin
+     - input
+     - sampled input, 0.5 to 1.3 V
+   * - vout
+     - output
+     - residue, into the next stage's sampling switch and 1 pF
+   * - vcmx, vrefp, vrefm, vrefn
+     - input
+     - 0.80, 1.05, 0.85 and 0.65 V
+   * - iref
+     - input
+     - 10 uA bias reference, sunk by the stage
+   * - phi1, phi1e, phi2
+     - input
+     - non-overlapping clocks; phi1e falls 1 ns before phi1
+   * - dac_p, dac_n
+     - input
+     - decision, taken on the falling edge of phi1; both high selects vrefm
+   * - trim2, trim1, trim0
+     - input
+     - static trim code
+   * - rst_n
+     - input
+     - clears the decision register to the mid reference
+
+3. Operating conditions
+=======================
+
+The stage is specified over the conditions below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - supply vdd
+     - 1.7
+     - 1.8
+     - 1.9
+     - V
+   * - temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - sample rate
+     -
+     - 10
+     -
+     - MS/s
+   * - input and residue range
+     - 0.5
+     -
+     - 1.3
+     - V
+   * - IREF
+     - 9
+     - 10
+     - 11
+     - uA
+   * - next-stage load, through its switch
+     -
+     - 1
+     -
+     - pF
+
+In each 100 ns period phi1 is high from 0 to 47.5 ns, phi1e from 0 to 46.5 ns
+and phi2 from 50 to 97.5 ns, with 0.2 ns edges. The references are held by 50
+pF behind 10 ohm, as the testbenches apply them.
+
+The figures of section 4 are taken at the five corners below. The passives
+follow the transistors, and IREF moves with them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd (V)
+     - Temperature (C)
+     - Resistors and capacitors
+     - IREF scale
+   * - tt
+     - tt
+     - 1.8
+     - 27
+     - typical
+     - 1.0
+   * - ss_cold
+     - ss
+     - 1.7
+     - -40
+     - high
+     - 0.9
+   * - ss_hot
+     - ss
+     - 1.7
+     - 125
+     - high
+     - 0.9
+   * - ff_cold
+     - ff
+     - 1.9
+     - -40
+     - low
+     - 1.1
+   * - ff_hot
+     - ff
+     - 1.7
+     - 125
+     - low
+     - 1.1
+
+4. Electrical characteristics
+=============================
+
+4.1 Rows of the specification
+-----------------------------
+
+Every row of the specification and the project's own rows are listed below.
+The tt figure and the worst figure over the five corners (or over 30 mismatch
+samples) come from a sign-off run in which elacas_core is the extracted,
+merged layout and the bias network, switches and logic are schematics. signoff
+words the status of such a mixed run as "on the schematic". The last two
+columns give the worst figure of a second run with the schematic core. The
+trim code of each corner is the one that the production procedure picks at
+27 C and 1.8 V with that corner's process (section 5).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Unit
+     - tt
+     - Worst
+     - Where
+     - Status
+     - Schematic worst
+     - Where
+   * - dc_gain
+     - at least 84
+     - dB
+     - 104.1
+     - 95.969
+     - ff_hot
+     - met on the schematic
+     - 95.993
+     - ff_hot
+   * - phase_margin
+     - at least 55
+     - deg
+     - 76.11
+     - 73.377
+     - ss_cold
+     - met on the schematic
+     - 70.959
+     - ss_cold
+   * - settling
+     - at most 40
+     - ns
+     - 39.45
+     - 90.893
+     - ss_hot
+     - missed on the schematic
+     - 84.163
+     - ff_hot
+   * - gain_error
+     - at most 0.05
+     - %
+     - 0.04971
+     - 0.22305
+     - ff_hot
+     - missed on the schematic
+     - 0.1987
+     - ff_hot
+   * - offset_sigma
+     - at most 5
+     - mV
+     - 1.629
+     - 1.6289
+     - tt, sigma of 30 samples
+     - met on the schematic
+     - 1.815
+     - tt, sigma of 30 samples
+   * - supply_current
+     - at most 1.4
+     - mA
+     - 1.38
+     - 1.3798
+     - tt
+     - met on the schematic
+     - 1.3798
+     - tt
+   * - model_agreement
+     - at most 15
+     - %
+     - 5.678
+     - 40.839
+     - ff_cold
+     - missed on the schematic
+     - 37.747
+     - ff_cold
+   * - function_typical
+     - at most 0.1
+     - %
+     - 0.04138
+     - 0.041375
+     - tt
+     - met on the schematic
+     - 0.059109
+     - tt
+   * - function
+     - at most 0.1
+     - %
+     - 0.3684
+     - 1.1673
+     - ff_hot
+     - missed on the schematic
+     - 1.0917
+     - ff_hot
+   * - reset_phase_margin
+     - at least 45
+     - deg
+     - 74.08
+     - 70.826
+     - ff_hot
+     - met on the schematic
+     - 71.569
+     - ff_hot
+   * - powerup
+     - at most 0.1
+     - %
+     - 0.351
+     - 1.0631
+     - ff_hot
+     - missed on the schematic
+     - 1.0132
+     - ff_hot
+   * - logic_bench
+     - at most 0
+     -
+     - 0
+     - 0
+     - tt
+     - met
+     - 0
+     - tt
+   * - flow_violations
+     - at most 0
+     -
+     - 0
+     - 0
+     - tt
+     - met
+     - 0
+     - tt
+   * - flow_setup_slack
+     - at least 0
+     - ns
+     - 0.2596
+     - 0.2596
+     - tt
+     - met
+     - 0.2596
+     - tt
+   * - flow_hold_slack
+     - at least 0
+     - ns
+     - 0.1985
+     - 0.1985
+     - tt
+     - met
+     - 0.1985
+     - tt
+   * - settling_stretch
+     - at most 30
+     - ns
+     - 39.45
+     - 90.893
+     - ss_hot
+     - missed on the schematic (stretch)
+     - 84.163
+     - ff_hot
+   * - noise_stretch
+     - at most 150
+     - uV
+     - 744.9
+     - 798.23
+     - ff_cold temp=125
+     - missed on the schematic (stretch)
+     - 815.42
+     - ff_cold temp=125
+   * - switch_ron
+     - at most 200
+     - ohm
+     - 48.72
+     - 71.807
+     - ss_hot
+     - met on the schematic
+     - 71.807
+     - ss_hot
+   * - switch_ron_tg
+     - at most 200
+     - ohm
+     - 71.65
+     - 131.86
+     - ss_hot
+     - met on the schematic
+     - 131.86
+     - ss_hot
+   * - switch_ron_fb
+     - at most 100
+     - ohm
+     - 48.53
+     - 71.807
+     - ss_hot
+     - met on the schematic
+     - 71.807
+     - ss_hot
+   * - headroom
+     - at least 0
+     - V
+     - 0.03356
+     - 0.013182
+     - ss_cold
+     - met on the schematic
+     - 0.013182
+     - ss_cold
+   * - trim_code
+     - at least 1, at most 6
+     -
+     - 4
+     - 2
+     - ss_cold
+     - met on the schematic
+     - 1
+     - ss_cold
+   * - dc_gain_mismatch
+     - at least 84
+     - dB
+     -
+     - 101.02
+     - tt sample 19
+     - met on the schematic
+     - 98.944
+     - tt sample 4
+   * - dc_gain_mismatch_ss_cold
+     - at least 84
+     - dB
+     -
+     - 78.528
+     - ss_cold sample 27
+     - missed on the schematic
+     - 78.675
+     - ss_cold sample 7
+   * - dc_gain_top
+     - at least 84
+     - dB
+     - 103.1
+     - 95.211
+     - ff_hot
+     - met on the schematic
+     - 95.222
+     - ff_hot
+   * - ctrl_levels
+     - at most 0
+     -
+     - 0
+     - 0
+     - tt
+     - met on the schematic
+     - 0
+     - tt
+
+The figures are from ``signoff run signoff/elacas.toml`` on this revision with the extracted core. The schematic columns are from the same configuration with the layout keys of elacas_core removed, run with ``--only spec`` on the same cells (2026-12-25). In that run model_agreement sets the model against the schematic transistors.
+
+4.2 Curves
+----------
+
+The headline step of every corner is plotted below with the code that the
+corner holds. Only tt settles within 40 ns. The hot corners keep a slow tail
+(+0.10% of the step at 60 ns at ff_hot), and ff_cold approaches from below.
+
+.. image:: step_corners.png
+
+The loop gain of phase 2 at tt and at the two corners with the least phase
+margin is plotted below, from the two-injection runs of the trim bench at the
+amplifier's input. Below about 100 kHz the plotted gain levels off at 52 to 62
+dB, far under the amplifier's DC gain times the feedback factor. The break
+lies at the amplifier's input, and GMO's input capacitance, which sees vout
+through the cascode's finite isolation (design failures, item 16), stays on
+the amplifier's side of it, so it closes a loop that the injection does not
+open. The same coupling sets most of the static gain error. This reading has
+not been checked by a second method. The crossover and the phase margin lie
+far above the plateau.
+
+.. image:: loop_gain.png
+
+The open-loop DC gain at code 0 over the output range is plotted below for
+every corner, with nominal devices.
+
+.. image:: dc_gain.png
+
+All three plots are drawn by scripts/plot_datasheet.py from
+``signoff sim signoff/elacas.toml trim --corner CORNER`` and
+``signoff sim signoff/elacas.toml gain --corner CORNER`` on the extracted core
+(``make plots``), and each names its runs.
+
+4.3 Control logic
+-----------------
+
+The logic bench runs the RTL and the synthesised netlist in Icarus. It holds
+three testbenches: the switch enables against every clock state and decision,
+the reset test (any unknown output is a failure), and the control logic
+driving the stage model of section 6 through conversions with every decision,
+the illegal one (both bits high) included, and with clocks that overlap from
+outside at either end of phase 2. Every residue must lie within 0.8 mV of
+VCMX + 2 (VIN - VREF) and every enable within its window.
+
+The logic is taken through the stock OpenROAD flow for sky130hd from the
+netlist that the benches simulate (scripts/flow.py). The results are given
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow corner
+     - Fast corner
+     - Limit
+   * - routing and antenna violations
+     - 0
+     -
+     - 0
+   * - setup slack (ns)
+     - 0.2596
+     - 1.8693
+     - 0 or more
+   * - hold slack (ns)
+     - 0.5857
+     - 0.1985
+     - 0 or more
+
+The slow corner is the kit's ss view at 100 C and 1.6 V and the fast one its
+ff view at -40 C and 1.95 V, both with a 5% derate. The tightest path is phi2
+to a reference enable, which must settle within the 2.5 ns gap after phi2
+rises.
+
+5. Trim procedure
+=================
+
+The code is chosen once for each part, at 27 C and 1.8 V, and held over
+temperature and supply. The steps are these:
+
+1. Apply one conversion, so that the boost capacitors of the switches charge.
+2. At each code from 0 to 7, apply the headline conversion (VIN = 1.3 V with
+   dac_p, the next stage's capacitor held at VREFM in phase 1) with phase 2
+   held for 300 ns.
+3. Read the next stage's capacitor 60 ns after phi2 rises and again at the
+   end of phase 2. The difference, in % of the 0.5 V step, is the code's
+   residual overshoot. At 60 ns the main response has rung down, so the
+   reading holds the slow tail that the trim cancels.
+4. Average each reading over 10,000 conversions.
+5. Choose the code with the smallest magnitude of residual overshoot, and the
+   lower code on a tie.
+
+Each process gets the code below. The residuals of neighbouring codes differ
+by 0.005 to 0.012% of the step (25 to 60 uV), while one conversion carries 1.54
+mV rms of noise at the output (the noise bench's estimate, an upper bound at 27
+C). Averaged over 10,000 conversions a reading carries about 15 uV, and 1000
+seeded trials of the procedure with that noise pick the noiseless code in the
+share of cases given in the last two columns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Code
+     - Residual at the code (% of step)
+     - Noiseless code picked, 10,000 averaged (%)
+     - Same, one conversion (%)
+   * - tt
+     - 4
+     - +0.0026
+     - 65.7
+     - 12.1
+   * - ss
+     - 2
+     - +0.0028
+     - 48.6
+     - 12.9
+   * - ff
+     - 5
+     - +0.0010
+     - 88.4
+     - 11.7
+
+The production test takes 8 codes times 10,000 conversions of 400 ns, that is
+32 ms of conversions for each part. The readings at ss do not pick the
+noiseless code reliably, which stays open (section 10).
+
+6. Timed real-number model
+==========================
+
+model/elacas_model.sv is a timed SystemVerilog real-number model of the
+stage. It holds the charges on the summing node x, on the output and on Cs's
+bottom plate, with ideal switches driven by the control logic's enables, so
+that an open switch holds its charge exactly. Every 10 ps it advances the
+amplifier's three nodes by forward Euler:
+
+::
+
+   C1 dv1/dt = f1(gm1 (x - VCMX)) - G1 v1
+   C2 dv2/dt = f2(gm2 v1) - G2 v2
+   dQout/dt  = -fO(gmo (x - VCMX)) - fF(gmf v1) - f3(gm3 v2) - iL(vout)
+
+and then sets x and vout from the charges, Cs, Cf, Cx and CL. Linearised with
+fk(u) = u and iL = GL vout, the open loop is
+
+::
+
+   vout / x = -[gm3 gm1 gm2 + gmf gm1 (G2 + s C2) + gmo (G1 + s C1)(G2 + s C2)]
+              / [(G1 + s C1)(G2 + s C2)(GL + s CL)]
+
+with three poles and two zeros, and the loop closes through the feedback
+factor Cf / (Cs + Cf + Cx). Two large-signal limits are added, because the
+transistors' step depends on them. Each transconductor's current is bent onto
+the short-circuit limits of its large-signal sweep by a tanh, since a pair
+steers its whole tail at a large input, and iL(vout) is the integral of the
+output conductance measured at five levels, since the output conductance grows
+near the ends of the range. OTA3's tail scales with the trim code as
+(6 + code) / (6 + extraction code) and its gm as the square root of that.
+
+The model bench (scripts/model.py) finds the production code by the procedure
+of section 5, simulates the corner's headline step at that code, and takes
+the parameters from the blocks bench (each stage at a 1.3 V output, the step's
+final level) and the gain bench at the same corner and code, with the
+extracted core. It then runs the same conversion on the model in Icarus, and
+compares the two 0.03% settling times. The parameters of each corner, from
+the model bench of the sign-off run named in section 4.1, are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - trim code
+     - 4
+     - 2
+     - 2
+     - 5
+     - 5
+   * - gm1 (uS)
+     - 126.1
+     - 128.5
+     - 99.53
+     - 154.1
+     - 115
+   * - G1 (uS)
+     - 0.7955
+     - 0.78
+     - 0.7093
+     - 0.9251
+     - 0.8762
+   * - C1 (pF)
+     - 0.3858
+     - 0.3918
+     - 0.3848
+     - 0.391
+     - 0.3904
+   * - gm2 (uS)
+     - 128.5
+     - 134
+     - 100.4
+     - 158.4
+     - 115.3
+   * - G2 (uS)
+     - 0.8272
+     - 0.8326
+     - 0.7276
+     - 0.9703
+     - 0.8821
+   * - C2 (pF)
+     - 1.462
+     - 1.635
+     - 1.631
+     - 1.302
+     - 1.3
+   * - gm3 (uS)
+     - 667.9
+     - 528.9
+     - 466.2
+     - 877.6
+     - 642.6
+   * - gmf (uS)
+     - 2835
+     - 2906
+     - 2169
+     - 3514
+     - 2476
+   * - gmo (uS)
+     - 5308
+     - 5197
+     - 4066
+     - 6486
+     - 4619
+   * - GL at 0.5 V (uS)
+     - 72.49
+     - 47.94
+     - 81.34
+     - 79.83
+     - 118.4
+   * - GL at 0.9 V (uS)
+     - 62.26
+     - 48.12
+     - 56.41
+     - 71.96
+     - 78.32
+   * - GL at 1.3 V (uS)
+     - 81.75
+     - 75.46
+     - 85.27
+     - 87.35
+     - 118
+   * - Cs (pF)
+     - 0.9998
+     - 1.128
+     - 1.128
+     - 0.8792
+     - 0.8792
+   * - Cf (pF)
+     - 0.4997
+     - 0.5638
+     - 0.5639
+     - 0.4394
+     - 0.4398
+   * - Cx (pF)
+     - 0.5965
+     - 0.6176
+     - 0.5897
+     - 0.6166
+     - 0.6146
+   * - CL (pF)
+     - 2.063
+     - 2.375
+     - 2.303
+     - 1.845
+     - 1.868
+   * - feedback factor
+     - 0.2384
+     - 0.2441
+     - 0.2471
+     - 0.2271
+     - 0.2274
+   * - OTA3 limit, high (uA)
+     - 98.03
+     - 44.6
+     - 75
+     - 116
+     - 111.8
+   * - OTA3 limit, low (uA)
+     - -132.7
+     - -115.1
+     - -94.74
+     - -159.4
+     - -150.7
+   * - GMO limit, high (uA)
+     - 597.9
+     - 447.9
+     - 562.8
+     - 617.7
+     - 699.2
+   * - GMO limit, low (uA)
+     - -655.9
+     - -568.1
+     - -548.8
+     - -728
+     - -607.7
+
+The agreement at each corner is given below. The model reproduces the hot
+corners' slow tail (+0.063% against +0.065% of the step at 60 ns at ss_hot),
+but at the cold corners the transistors' tail stays more negative, and the
+model rings less at 30 to 40 ns because its first-order stages have no mirror
+pole. Since the tail lies close to the 0.03% band, a difference of 0.01% in
+it moves the crossing by tens of ns. The row is met at tt and ff_hot and missed
+at the other three corners (design failures, item 19).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Transistors, 0.03% settling (ns)
+     - Model (ns)
+     - Difference (%)
+     - Transistors' peak (%)
+     - Model's peak (%)
+   * - tt
+     - 4
+     - 39.5
+     - 37.2
+     - 5.7
+     - 15.7
+     - 14.8
+   * - ss_cold
+     - 2
+     - 48.6
+     - 37.1
+     - 23.6
+     - 17.7
+     - 17.0
+   * - ss_hot
+     - 2
+     - 90.9
+     - 109.4
+     - 20.3
+     - 15.4
+     - 14.9
+   * - ff_cold
+     - 5
+     - 63.5
+     - 37.6
+     - 40.8
+     - 15.5
+     - 14.6
+   * - ff_hot
+     - 5
+     - 88.1
+     - 98.6
+     - 11.9
+     - 12.2
+     - 12.6
+
+A slow ramp of 1000 conversions over the input range, 0.5 to 1.3 V, runs on
+the model at each corner (``make ramp``), with the decisions of an ideal 1.5-bit
+sub-converter (thresholds at 0.75 and 0.95 V). Each residue is mapped back
+through its decision, a straight line is fitted over the whole ramp, and the
+largest deviation is referred to the input in LSB of a 10-bit converter over
+0.8 V (781 uV). The results of ``make ramp`` on this revision are given
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Conversions
+     - Largest deviation (LSB)
+     - Gain error (%)
+     - Settling difference from the transistors (%)
+   * - tt
+     - 4
+     - 1000
+     - 0.126
+     - 0.0207
+     - 5.7
+   * - ss_cold
+     - 2
+     - 1000
+     - 0.130
+     - 0.0229
+     - 23.6
+   * - ss_hot
+     - 2
+     - 1000
+     - 0.328
+     - 0.0557
+     - 20.3
+   * - ff_cold
+     - 5
+     - 1000
+     - 0.041
+     - -0.0026
+     - 40.8
+   * - ff_hot
+     - 5
+     - 1000
+     - 0.307
+     - 0.0515
+     - 11.9
+
+The model's gain error does not hold the transistors' feedthrough of design
+failures, item 16, so it reads lower than the gain_error row at the hot
+corners.
+
+A planted circuit fault, OTA2's load mirror drawn at the kit's minimum length,
+moves the model as it moves the transistors. In a run of the model bench at tt
+on a patched copy, g2 rose from 0.83 to 20.9 uS, the production code fell from
+4 to 0, and the model's settling time fell from 37.2 to 30.3 ns. The fault is
+caught by the dc_gain row (70.5 dB at ff_hot). The residue transfer and its deviation from the line are plotted
+below.
+
+.. image:: model_ramp_transfer.png
+
+.. image:: model_ramp_linearity.png
+
+7. Noise
+========
+
+ngspice has no periodic noise analysis, so the noise is an estimate from
+.noise of the two static phases, 1 kHz to 100 GHz, plus kT/C. The reset stores
+the amplifier's noise on the summing node at the end of phase 1, and phase 2
+amplifies it again. Each noise generator of the amplifier is therefore counted
+as the difference of two correlated samples taken 51 ns apart, the phase-2
+sample with the noise gain a and the stored one with a - 1/G (G = 2), with a
+cross term that varies as cos(2 pi f 51 ns). Offset and slow noise reach the
+input with the weight 1/G, while white noise keeps the power of both samples.
+The switches, references and next-stage load count once in each phase.
+scripts/noise_estimate.py sums the per-device spectra that the noise bench
+writes. The estimate at 125 C, from the noise bench of the sign-off run named
+in section 4.1 with the extracted core, is given below, input-referred.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner at 125 C
+     - Amplifier (uV)
+     - kT/C (uV)
+     - Switches, references, load (uV)
+     - Total (uV)
+   * - tt
+     - 739
+     - 83
+     - 41
+     - 745
+   * - ss_cold
+     - 683
+     - 78
+     - 45
+     - 689
+   * - ss_hot
+     - 683
+     - 78
+     - 45
+     - 689
+   * - ff_cold
+     - 792
+     - 88
+     - 40
+     - 798
+   * - ff_hot
+     - 782
+     - 88
+     - 43
+     - 788
+
+OTA1's thermal noise over the loop's wide band dominates. The stretch row
+(150 uV) is missed.
+
+8. Error budget
+===============
+
+The specification holds the output error within 0.1% of full scale (0.8 V),
+shared as in the first column below. Each share was measured as the last
+column states, for the largest residue, 0.5 V from VCMX, from the benches of
+the sign-off run named in section 4.1 with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share
+     - Budget (% of FS)
+     - tt (% of FS)
+     - Worst (% of FS)
+     - Measured as
+   * - loop gain, from the least DC gain
+     - 0.02
+     - 0.0016
+     - 0.0044 at ff_hot
+     - 0.5 V / (0.8 V x beta x A), beta = Cf / (Cs + Cf + Cx) from the model bench
+   * - static gain error, measured
+     - (loop gain share)
+     - 0.0311
+     - 0.1394 at ff_hot
+     - gain_error row x 0.5 V / 0.8 V; holds the loop gain, the feedthrough and the signal-dependent charge injection
+   * - incomplete settling
+     - 0.03
+     - 0.0096
+     - 0.1036 at ff_hot
+     - step error 47.5 ns after phi2 rises, when the next stage samples, against the end of a 300 ns phase 2
+   * - capacitor mismatch
+     - 0.03
+     - 0.0226
+     - tt only
+     - one sigma of the gain error over 30 mismatch samples (offset bench) x 0.5 V / 0.8 V
+   * - kT/C, with charge injection in the static gain error
+     - 0.02
+     - 0.0207
+     - 0.0221 at ff_cold
+     - two times the kT/C part of the noise estimate at 125 C, one sigma
+   * - sum of the measured shares, without the amplifier's noise
+     - 0.1
+     - 0.0840
+     - 0.2877 at ff_hot
+     - static gain error, settling, mismatch and kT/C added at each corner
+   * - amplifier noise, not in the budget
+     -
+     - 0.1848
+     - 0.1981 at ff_cold
+     - two times the amplifier part of the noise estimate at 125 C, one sigma
+
+The loop gain and the capacitor mismatch stay within their shares, and kT/C
+uses all of its share. The static gain error exceeds the loop gain's share at
+every corner but ss_cold, and the incomplete settling exceeds its share at
+ff_hot, where the slow tail is still 0.1% of full scale when the next stage
+samples. Added at each corner, the measured shares stay within 0.1% of full
+scale at tt, ss_cold and ff_cold, and exceed it at ss_hot and ff_hot. The
+amplifier's own noise, which the budget does not list, is larger than all of
+them.
+
+9. Drawn core
+=============
+
+elacas_core is drawn by layout/elacas_core.py, a klayout.db script that reads
+the device sizes from cells/elacas_core.spice. Every input pair is drawn in
+common centroid (ABBA) with a dummy finger at each end, and OTA3's base tail
+units and the units of each trim bit are interleaved in one array with a
+common centroid. Taps lie within 15 um of every diffusion. The core measures
+204 x 182 um and passes both DRC decks, LVS and extraction in its own
+configuration, signoff/elacas_core.toml.
+
+.. image:: elacas_core.png
+
+10. Not met
+===========
+
+The items below are open and stand on signoff/pending with their best
+figures.
+
+* settling: 90.9 ns at ss_hot (code 2), 88.1 ns at ff_hot (code 5), 63.5 ns at ff_cold, 48.6 ns at ss_cold; 39.5 ns at tt, extracted core; the code chosen at 27 C and 1.8 V leaves a slow tail of +0.06 to +0.10% at 60 ns at 125 C and 1.7 V, from the output's large-signal conductance near the top of the range (design failures, item 13, with three attempts)
+* gain_error: 0.223% at ff_hot and 0.093% at ss_hot, 0.0497% at tt, extracted core; GMO's input capacitance is seen through the cascode's finite isolation, which is lowest at ff_hot (design failures, item 16, with three attempts)
+* function: 1.17% at ff_hot, 0.37% at tt, extracted core; after an input below or above the range v2 winds up and OTA2 brings it back with only a few uA through the slow path (design failures, item 14)
+* powerup: 1.06% at ff_hot, 0.35% at tt, 0.09% at ss_cold, extracted core; the out-of-range conversions after the supply ramp wind v2 up as in the function row
+* dc_gain_mismatch_ss_cold: 78.5 dB at ss_cold sample 27, one of 30 samples under 84 dB, extracted core; OTA1's mirror offset and the standing current's own mismatch steer OTA3's code-0 tail fully at 1.3 V (design failures, item 12, with four attempts)
+* model_agreement: 40.8% at ff_cold, 23.6% at ss_cold, 20.3% at ss_hot, 11.9% at ff_hot, 5.7% at tt, extracted core; the model's slow tail lies within 0.01 to 0.02% of the step of the transistors', which moves its 0.03% crossing at the cold corners (design failures, item 19, with three attempts)
+* trim_noise_choice: with 10,000 conversions averaged, neighbouring codes now read 2 to 3 times their averaged noise apart, but only 49% of noisy trials at ss and 66% at tt pick the noiseless code
+* crossing_ff_hot_high_rc: headroom -36.7 mV at ff, 125 C, 1.7 V with high resistors and capacitors (GMF's and GMO's output cascodes at a 0.5 V output); the poly level shift follows the resistor corner, and no single value also keeps GMO's pair saturated at ss with low resistors (a run outside CI, design failures, item 18)

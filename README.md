@@ -14,6 +14,10 @@ left-half-plane zeros on the two non-dominant poles. A 3-bit trim of OTA3's
 tail current keeps the low zero on the output pole as process and temperature
 move them. The code is a static pin, chosen in production from a measured step.
 
+The [datasheet](doc/datasheet.rst) holds the full characteristics, the trim
+procedure, the timed real-number model, the noise estimate and the error
+budget.
+
 ## 1 Block diagram
 
 The stage is built as shown below. Every switch is driven by the synthesised
@@ -42,24 +46,7 @@ sign-off configuration lists.
 | elacas_amp | cells/elacas_amp.spice | core, bias, stage loads and wire loads outside the core |
 | elacas | cells/elacas.spice | the stage: Cs, Cf, switches, control, amplifier |
 
-## 2 Ports
-
-The top cell's ports are listed below. Clocks and the decision are 1.8 V logic
-levels.
-
-| Port | Direction | Function |
-|---|---|---|
-| vdd, vss | supply | 1.7 to 1.9 V |
-| vin | input | sampled input, 0.5 to 1.3 V |
-| vout | output | residue, into the next stage's switch and 1 pF |
-| vcmx, vrefp, vrefm, vrefn | input | 0.80, 1.05, 0.85 and 0.65 V |
-| iref | input | 10 uA bias reference, sunk by the stage |
-| phi1, phi1e, phi2 | input | non-overlapping clocks, phi1e falls 1 ns before phi1 |
-| dac_p, dac_n | input | decision, taken on phi1's falling edge |
-| trim2, trim1, trim0 | input | static trim code |
-| rst_n | input | clears the decision register to the mid reference |
-
-## 3 Results
+## 2 Results
 
 Every row of the specification and the project's own rows are listed below,
 with the figure at tt and the worst figure over the five corners (or over the
@@ -69,7 +56,10 @@ status of signoff's own spec/table.md. Rows that are missed stand on
 signoff/pending with their reason. Every figure comes from the extracted
 layout of elacas_core, with the bias network, switches and control logic
 simulated from their schematics. signoff words the status of such a mixed run
-as "on the schematic". The core's own row, its open-loop DC gain at tt, ss_cold
+as "on the schematic". model_agreement sets the timed real-number model
+against those extracted transistors, logic_bench runs the logic's RTL and
+netlist with the model in Icarus, and the flow rows come from the OpenROAD
+layout of the logic. The core's own row, its open-loop DC gain at tt, ss_cold
 and ff_hot, passes in signoff/elacas_core.toml.
 
 | Row | Limit | Unit | tt | Worst | Where | Status |
@@ -80,15 +70,15 @@ and ff_hot, passes in signoff/elacas_core.toml.
 | gain_error | at most 0.05 | % | 0.04971 | 0.22305 | ff_hot | missed on the schematic |
 | offset_sigma | at most 5 | mV | 1.629 | 1.6289 | tt, sigma of 30 samples | met on the schematic |
 | supply_current | at most 1.4 | mA | 1.38 | 1.3798 | tt | met on the schematic |
-| model_agreement | at most 15 | % |  |  |  | not measured |
+| model_agreement | at most 15 | % | 5.678 | 40.839 | ff_cold | missed on the schematic |
 | function_typical | at most 0.1 | % | 0.04138 | 0.041375 | tt | met on the schematic |
 | function | at most 0.1 | % | 0.3684 | 1.1673 | ff_hot | missed on the schematic |
 | reset_phase_margin | at least 45 | deg | 74.08 | 70.826 | ff_hot | met on the schematic |
 | powerup | at most 0.1 | % | 0.351 | 1.0631 | ff_hot | missed on the schematic |
 | logic_bench | at most 0 |  | 0 | 0 | tt | met |
-| flow_violations | at most 0 |  |  |  |  | not measured |
-| flow_setup_slack | at least 0 | ns |  |  |  | not measured |
-| flow_hold_slack | at least 0 | ns |  |  |  | not measured |
+| flow_violations | at most 0 |  | 0 | 0 | tt | met |
+| flow_setup_slack | at least 0 | ns | 0.2596 | 0.2596 | tt | met |
+| flow_hold_slack | at least 0 | ns | 0.1985 | 0.1985 | tt | met |
 | settling_stretch | at most 30 | ns | 39.45 | 90.893 | ss_hot | missed on the schematic (stretch) |
 | noise_stretch | at most 150 | uV | 744.9 | 798.23 | ff_cold temp=125 | missed on the schematic (stretch) |
 | switch_ron | at most 200 | ohm | 48.72 | 71.807 | ss_hot | met on the schematic |
@@ -122,6 +112,23 @@ once in each phase. scripts/noise_estimate.py sums the per-device spectra that
 the noise bench writes. At one corner the operating point converged only by
 ngspice's transient fallback. The trim code is chosen at 27 C and 1.8 V with
 the corner's process, and held at the corner's own temperature and supply.
+
+## 3 Ports
+
+The top cell's ports are listed below. Clocks and the decision are 1.8 V logic
+levels.
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.7 to 1.9 V |
+| vin | input | sampled input, 0.5 to 1.3 V |
+| vout | output | residue, into the next stage's switch and 1 pF |
+| vcmx, vrefp, vrefm, vrefn | input | 0.80, 1.05, 0.85 and 0.65 V |
+| iref | input | 10 uA bias reference, sunk by the stage |
+| phi1, phi1e, phi2 | input | non-overlapping clocks, phi1e falls 1 ns before phi1 |
+| dac_p, dac_n | input | decision, taken on phi1's falling edge |
+| trim2, trim1, trim0 | input | static trim code |
+| rst_n | input | clears the decision register to the mid reference |
 
 ## 4 Trim procedure
 
@@ -162,8 +169,8 @@ while the bias network, switches and logic stay schematic.
 ## 6 Building and testing
 
 The build needs the SKY130 PDK under $PDK_ROOT, ngspice, Yosys, Icarus Verilog,
-KLayout's Python module (the klayout package), Python 3 with NumPy and pytest,
-and `signoff`, the sign-off command that the project needs and does not
+OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, KLayout's Python module
+(the klayout package), Python 3 with NumPy and pytest, and `signoff`, the sign-off command that the project needs and does not
 contain. `signoff` judges every row of the specification. Only a run whose
 last line is SIGNOFF PASS is signed off.
 
@@ -172,12 +179,18 @@ last line is SIGNOFF PASS is signed off.
 | `make` | synthesises the control logic, draws and extracts the core, and runs the headline step at tt with the trim search |
 | `make layout` | draws the core into build/gds and writes its merged extraction into build/merged |
 | `make layout-plot` | draws doc/elacas_core.png from the GDS |
+| `make flow` | takes the synthesised logic through the OpenROAD flow and prints its violations and slack |
+| `make ramp` | runs the model's slow residue ramp at every corner and draws its plots (needs matplotlib) |
+| `make plots` | runs the trim and gain benches at every corner and draws the datasheet's plots (needs matplotlib) |
 | `make test` | builds everything, runs the project's own tests, runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
 
 signoff/pending lists every row that is not met yet, with its best figure, and
 every part of the specification that is not built yet.
 
 ## 7 Documents
+
+The [datasheet](doc/datasheet.rst) gives the stage's characteristics at every
+corner, the trim procedure, the model and the error budget.
 
 doc/design_review.rst holds the review findings on the plan with the run that
 covers each. doc/failures.rst holds the design failures met so far, with their
