@@ -159,9 +159,24 @@ module elacas_model #(
     // and vout into one node with their summed charge, and a closed bottom
     // switch sets cb. With every switch open the three charges hold.
 
+    // x and vout from the charge equations on x and on vout, with the
+    // bottom plate's share folded into cx_total and q_total
+    task automatic node_levels(input real cx_total, input real q_total);
+        real a22, det;
+        if (s_fb === 1'b1) begin
+            x    = (q_total + qo) / (cx_total - CF + CL);
+            vout = x;
+        end else begin
+            a22  = CF + CL;
+            det  = cx_total * a22 - CF * CF;
+            x    = (q_total * a22 + CF * qo) / det;
+            vout = (cx_total * qo + CF * q_total) / det;
+        end
+    endtask
+
     task automatic redistribute();
         int   closed;
-        real  source, share, a11, a12, a22, r1, r2, det;
+        real  source, share;
 
         closed = 0;
         source = 0.0;
@@ -173,35 +188,11 @@ module elacas_model #(
         if (closed > 0) begin
             // two closed bottom switches short their sources, taken as equal resistors
             cb = source / closed;
-            if (s_fb === 1'b1) begin
-                x    = (qx + qo + CS * cb) / (CS + CX + CL);
-                vout = x;
-            end else begin
-                a11  = CS + CF + CX;
-                a12  = -CF;
-                a22  = CF + CL;
-                r1   = qx + CS * cb;
-                r2   = qo;
-                det  = a11 * a22 - a12 * a12;
-                x    = (r1 * a22 - a12 * r2) / det;
-                vout = (a11 * r2 - a12 * r1) / det;
-            end
+            node_levels(CS + CF + CX, qx + CS * cb);
         end else begin
             // cb floats on Cs: cb = (qb + CS x) / (CS + CB)
             share = CS / (CS + CB);
-            if (s_fb === 1'b1) begin
-                x    = (qx + qo + share * qb) / (CS * (1.0 - share) + CX + CL);
-                vout = x;
-            end else begin
-                a11  = CS * (1.0 - share) + CF + CX;
-                a12  = -CF;
-                a22  = CF + CL;
-                r1   = qx + share * qb;
-                r2   = qo;
-                det  = a11 * a22 - a12 * a12;
-                x    = (r1 * a22 - a12 * r2) / det;
-                vout = (a11 * r2 - a12 * r1) / det;
-            end
+            node_levels(CS * (1.0 - share) + CF + CX, qx + share * qb);
             cb = (qb + CS * x) / (CS + CB);
         end
 

@@ -19,30 +19,7 @@ module elacas_model_ramp_tb #(
     localparam real     BELOW  = 0.75;
     localparam real     ABOVE  = 0.95;
 
-    logic       phi1, phi1e, phi2;
-    logic       dac_p, dac_n, rst_n;
-    logic [2:0] trim;
-
-    wire        s_in, s_in_b, s_fb, s_fb_b;
-    wire        s_rp, s_rp_b, s_rm, s_rm_b, s_rn, s_rn_b;
-    wire  [2:0] tr, tr_b;
-
-    real vin;
-    real vcmx  = 0.80;
-    real vrefp = 1.05;
-    real vrefm = 0.85;
-    real vrefn = 0.65;
-    real vout;
-
-    elacas_ctrl ctrl (.*);
-
-`ifdef MODEL_PARAMS
-    elacas_model #(
-        `include "elacas_model_params.svh"
-    ) stage (.*);
-`else
-    elacas_model stage (.*);
-`endif
+    `include "elacas_model_harness.svh"
 
     // -------------------------------------------------------------------------
     // Conversions

@@ -15,30 +15,7 @@ module elacas_model_step_tb #(
     localparam real     VDD    = 1.8;
     localparam real     VNPRE  = 0.85;
 
-    logic       phi1, phi1e, phi2;
-    logic       dac_p, dac_n, rst_n;
-    logic [2:0] trim;
-
-    wire        s_in, s_in_b, s_fb, s_fb_b;
-    wire        s_rp, s_rp_b, s_rm, s_rm_b, s_rn, s_rn_b;
-    wire  [2:0] tr, tr_b;
-
-    real vin   = 1.30;
-    real vcmx  = 0.80;
-    real vrefp = 1.05;
-    real vrefm = 0.85;
-    real vrefn = 0.65;
-    real vout;
-
-    elacas_ctrl ctrl (.*);
-
-`ifdef MODEL_PARAMS
-    elacas_model #(
-        `include "elacas_model_params.svh"
-    ) stage (.*);
-`else
-    elacas_model stage (.*);
-`endif
+    `include "elacas_model_harness.svh"
 
     // -------------------------------------------------------------------------
     // Clocks
@@ -81,6 +58,7 @@ module elacas_model_step_tb #(
 
     initial begin
         trim  = TRIM[2:0];
+        vin   = 1.30;
         dac_p = 1'b1;
         dac_n = 1'b0;
         rst_n = 1'b0;

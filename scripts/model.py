@@ -279,40 +279,37 @@ def settle_error(model_s, spice_s):
 
 def spice_figures(directory, name, deck, names):
     """Run a deck that prints figures, and read them from its log."""
-    deck_path = directory / f"{name}.sp"
-    log_path = directory / f"{name}.log"
-    deck_path.write_text(deck)
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=directory,
-                                stdout=log, stderr=subprocess.STDOUT)
-    text = log_path.read_text(errors="replace")
-    if result.returncode != 0:
-        raise ModelError(f"{name}: ngspice exited with {result.returncode}, see {log_path}")
-    found = trim.FAILURE.search(text)
-    if found:
-        raise ModelError(f"{name}: ngspice reported '{found.group(0).strip()}', see {log_path}")
+    log_path, text = trim.run_deck(directory, name, deck)
     return read_figures(text, names, log_path)
+
+
+def run_testbench(directory, testbench, parameters, name):
+    """Compile the control logic, the model and one of its testbenches with
+    the parameters in directory, and run it there; its log is NAME.log."""
+    top = testbench.stem
+    for path in (CTRL, MODEL, testbench, directory / PARAMS):
+        if not path.is_file():
+            raise ModelError(f"{path}: missing")
+    image = directory / f"{name}.vvp"
+    overrides = [f"-P{top}.{key}={value}" for key, value in parameters.items()]
+    compile_run = subprocess.run(["iverilog", "-g2012", "-DMODEL_PARAMS", "-I", str(directory), "-I", str(MODEL.parent),
+                                  *overrides, "-s", top, "-o", str(image), str(CTRL), str(MODEL), str(testbench)],
+                                 capture_output=True, text=True)
+    if compile_run.returncode != 0:
+        raise ModelError(f"{name}: compile error\n" + compile_run.stderr.strip())
+    run = subprocess.run(["vvp", "-n", str(image)], cwd=directory, capture_output=True, text=True)
+    log = directory / f"{name}.log"
+    log.write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or re.search(r"error|fatal", run.stdout + run.stderr, re.IGNORECASE):
+        raise ModelError(f"{name}: the run failed, see {log}")
 
 
 def run_model(directory, params, code):
     """The model's headline step in Icarus, measured as the trim bench does."""
     (directory / PARAMS).write_text(params_text(params, code))
-    image = directory / "model_step.vvp"
     record = directory / "model_step.txt"
     record.unlink(missing_ok=True)
-    for path in (CTRL, MODEL, STEP_TB):
-        if not path.is_file():
-            raise ModelError(f"{path}: missing")
-    compile_run = subprocess.run(["iverilog", "-g2012", "-DMODEL_PARAMS", "-I", str(directory),
-                                  f"-Pelacas_model_step_tb.TRIM={code}", "-s", "elacas_model_step_tb",
-                                  "-o", str(image), str(CTRL), str(MODEL), str(STEP_TB)],
-                                 capture_output=True, text=True)
-    if compile_run.returncode != 0:
-        raise ModelError("model compile error\n" + compile_run.stderr.strip())
-    run = subprocess.run(["vvp", "-n", str(image)], cwd=directory, capture_output=True, text=True)
-    (directory / "model_step.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or re.search(r"error|fatal", run.stdout + run.stderr, re.IGNORECASE):
-        raise ModelError(f"model run failed, see {directory / 'model_step.log'}")
+    run_testbench(directory, STEP_TB, {"TRIM": code}, "model_step")
     if not record.is_file():
         raise ModelError(f"the model wrote no {record.name}")
     return trim.measure_step(record)
@@ -339,17 +336,7 @@ def main():
     notes = []
 
     # production code, by the trim bench's search
-    production_text = trim.production_header(header.read_text(), temp, vdd)
-    at_production = abs(temp - trim.PROD_TEMP) < 1e-9 and abs(vdd - trim.PROD_VDD) < 1e-9
-    production = header
-    if not at_production:
-        production = directory / "header_production.spice"
-        production.write_text(production_text)
-    overshoot, steps = {}, {}
-    for code in trim.CODES:
-        steps[code] = trim.step_run(directory, f"prod_step_c{code}", code, trim.PROD_VDD, production, netlist, notes)
-        overshoot[code] = steps[code][0]
-    code = measure.choose_code(overshoot)
+    at_production, steps, code = trim.production_search(directory, header, netlist, temp, vdd, notes)
     trim.figure("code", code)
 
     # transistors' headline step at the corner

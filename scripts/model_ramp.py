@@ -5,7 +5,6 @@
 
 import argparse
 import csv
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -19,10 +18,7 @@ import model  # noqa: E402
 ROOT        = Path(__file__).resolve().parent.parent
 CONFIG      = "signoff/elacas.toml"
 CORNERS     = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-CTRL        = ROOT / "rtl" / "elacas_ctrl.sv"
-MODEL       = ROOT / "model" / "elacas_model.sv"
 RAMP_TB     = ROOT / "model" / "elacas_model_ramp_tb.sv"
-PARAMS      = "elacas_model_params.svh"
 WORK        = ROOT / "build" / "model"
 RESULT      = WORK / "ramp.csv"
 TRANSFER    = ROOT / "doc" / "model_ramp_transfer.png"
@@ -142,26 +138,18 @@ def extract(corners, config):
 
 def ramp(corner, code):
     """The ramp on the model with the corner's parameters; its record's path."""
-    params = run_folder(corner) / PARAMS
+    params = run_folder(corner) / model.PARAMS
     if not params.is_file():
         raise RampError(f"{params}: no such file")
     work = WORK / f"ramp_{corner}"
     work.mkdir(parents=True, exist_ok=True)
-    (work / PARAMS).write_text(params.read_text())
+    (work / model.PARAMS).write_text(params.read_text())
     record = work / "ramp.csv"
     record.unlink(missing_ok=True)
-    image = work / "ramp.vvp"
-    compile_run = subprocess.run(["iverilog", "-g2012", "-DMODEL_PARAMS", "-I", str(work),
-                                  f"-Pelacas_model_ramp_tb.TRIM={code}",
-                                  f"-Pelacas_model_ramp_tb.CONVERSIONS={CONVERSIONS}",
-                                  "-s", "elacas_model_ramp_tb", "-o", str(image),
-                                  str(CTRL), str(MODEL), str(RAMP_TB)], capture_output=True, text=True)
-    if compile_run.returncode != 0:
-        raise RampError("compile error\n" + compile_run.stderr.strip())
-    run = subprocess.run(["vvp", "-n", str(image)], cwd=work, capture_output=True, text=True)
-    (work / "ramp.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or re.search(r"error|fatal", run.stdout + run.stderr, re.IGNORECASE):
-        raise RampError(f"the ramp failed, see {work / 'ramp.log'}")
+    try:
+        model.run_testbench(work, RAMP_TB, {"TRIM": code, "CONVERSIONS": CONVERSIONS}, "ramp")
+    except model.ModelError as error:
+        raise RampError(str(error)) from None
     return record
 
 

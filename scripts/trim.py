@@ -302,13 +302,10 @@ wrdata loop.txt v(lg_x) v(lg_y) v(vout) i(vlg)
 # Simulation
 # -----------------------------------------------------------------------------
 
-def simulate(directory, name, deck, output):
-    """Run one deck in ngspice, check its log, and keep its output as NAME.txt."""
+def run_deck(directory, name, deck):
+    """Run one deck in ngspice as NAME.sp and check its log, NAME.log."""
     deck_path = directory / f"{name}.sp"
     log_path = directory / f"{name}.log"
-    result_path = directory / f"{name}.txt"
-    for path in (directory / output, result_path):
-        path.unlink(missing_ok=True)
     deck_path.write_text(deck)
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=directory,
@@ -319,6 +316,15 @@ def simulate(directory, name, deck, output):
     found = FAILURE.search(text)
     if found:
         raise TrimError(f"{name}: ngspice reported '{found.group(0).strip()}', see {log_path}")
+    return log_path, text
+
+
+def simulate(directory, name, deck, output):
+    """Run one deck and keep the file that it writes as NAME.txt."""
+    result_path = directory / f"{name}.txt"
+    for path in (directory / output, result_path):
+        path.unlink(missing_ok=True)
+    log_path, text = run_deck(directory, name, deck)
     if not (directory / output).is_file():
         raise TrimError(f"{name}: ngspice wrote no {output}, see {log_path}")
     os.replace(directory / output, result_path)
@@ -454,6 +460,24 @@ def step_run(directory, name, code, vdd, header, netlist, notes):
     return overshoot, settle, peak
 
 
+def production_search(directory, header, netlist, temp, vdd, notes):
+    """Each code's headline step at production conditions, and the chosen code.
+
+    Returns whether the corner is itself at production conditions, each
+    code's (residual overshoot, settling time, peak), and the code.
+    """
+    production_text = production_header(header.read_text(), temp, vdd)
+    at_production = abs(temp - PROD_TEMP) < 1e-9 and abs(vdd - PROD_VDD) < 1e-9
+    production = header
+    if not at_production:
+        production = directory / "header_production.spice"
+        production.write_text(production_text)
+    steps = {code: step_run(directory, f"prod_step_c{code}", code, PROD_VDD, production, netlist, notes)
+             for code in CODES}
+    code = measure.choose_code({code: step[0] for code, step in steps.items()})
+    return at_production, steps, code
+
+
 def main():
     header = Path(setting("SIGNOFF_HEADER"))
     netlist = Path(setting("SIGNOFF_NETLIST"))
@@ -470,22 +494,12 @@ def main():
     (directory / ".spiceinit").write_text(SPICEINIT)
     notes = []
 
-    # production conditions
-    production_text = production_header(header.read_text(), temp, vdd)
-    at_production = abs(temp - PROD_TEMP) < 1e-9 and abs(vdd - PROD_VDD) < 1e-9
-    production = header
-    if not at_production:
-        production = directory / "header_production.spice"
-        production.write_text(production_text)
-
-    # code search on the headline step
-    overshoot, settle, peak = {}, {}, {}
-    for code in CODES:
-        overshoot[code], settle[code], peak[code] = step_run(directory, f"prod_step_c{code}", code, PROD_VDD,
-                                                             production, netlist, notes)
-        figure(f"prod_overshoot_pct_c{code}", overshoot[code])
-        figure(f"prod_settle_ns_c{code}", settle[code] / NS)
-    code = measure.choose_code(overshoot)
+    # code search on the headline step at production conditions
+    at_production, steps, code = production_search(directory, header, netlist, temp, vdd, notes)
+    overshoot = {step_code: step[0] for step_code, step in steps.items()}
+    for step_code, (residual, settle, _) in steps.items():
+        figure(f"prod_overshoot_pct_c{step_code}", residual)
+        figure(f"prod_settle_ns_c{step_code}", settle / NS)
     figure("code", code)
 
     # noise on the readings, averaged and single
@@ -495,7 +509,7 @@ def main():
 
     # headline step at the corner with the production code
     if at_production:
-        corner_overshoot, corner_settle, corner_peak = overshoot[code], settle[code], peak[code]
+        corner_overshoot, corner_settle, corner_peak = steps[code]
     else:
         corner_overshoot, corner_settle, corner_peak = step_run(directory, f"step_c{code}", code, vdd, header,
                                                                 netlist, notes)

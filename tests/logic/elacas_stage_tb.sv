@@ -13,42 +13,7 @@ module elacas_stage_tb;
     // Residue tolerance: the function row's 0.1% of the 0.8 V residue range
     localparam real     TOLERANCE = 0.8e-3;
 
-    localparam real     VCMX      = 0.80;
-    localparam real     VREFP     = 1.05;
-    localparam real     VREFM     = 0.85;
-    localparam real     VREFN     = 0.65;
-
-    logic       phi1, phi1e, phi2;
-    logic       dac_p, dac_n, rst_n;
-    logic [2:0] trim;
-
-    wire        s_in, s_in_b, s_fb, s_fb_b;
-    wire        s_rp, s_rp_b, s_rm, s_rm_b, s_rn, s_rn_b;
-    wire  [2:0] tr, tr_b;
-
-    real        vin;
-    real        vout;
-    real        vcmx  = VCMX;
-    real        vrefp = VREFP;
-    real        vrefm = VREFM;
-    real        vrefn = VREFN;
-
-    elacas_ctrl dut (.*);
-
-    elacas_model stage (
-        .vin  (vin),
-        .vcmx (vcmx),
-        .vrefp(vrefp),
-        .vrefm(vrefm),
-        .vrefn(vrefn),
-        .s_in (s_in),
-        .s_fb (s_fb),
-        .s_rp (s_rp),
-        .s_rm (s_rm),
-        .s_rn (s_rn),
-        .tr   (tr),
-        .vout (vout)
-    );
+    `include "elacas_model_harness.svh"
 
     int checks;
     int failures;

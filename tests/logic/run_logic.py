@@ -69,7 +69,7 @@ def run_bench(view, bench, design, work, extra=()):
 
     image = os.path.join(work, f"{view}_{bench}.vvp")
     compile_run = subprocess.run(
-        ["iverilog", "-g2012", *defines, "-I", HERE, "-s", bench, "-o", image, *sources],
+        ["iverilog", "-g2012", *defines, "-I", HERE, "-I", os.path.dirname(MODEL), "-s", bench, "-o", image, *sources],
         capture_output=True, text=True)
     if compile_run.returncode != 0:
         raise BenchError("compile error\n" + compile_run.stderr.strip())
