@@ -199,6 +199,57 @@ def choice_agreement(overshoot, reading_rms, trials, seed):
     return 100.0 * float(np.mean(chosen == choose_code(overshoot)))
 
 
+def integer_codes(values):
+    """The keys of values in rising order, each of which must be an integer."""
+    for code in values:
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)):
+            raise MeasureError(f"code {code!r} is not an integer")
+    return sorted(values)
+
+
+def picked_codes(overshoot, reading_rms, trials, seed):
+    """Every code that the noisy procedure picks at least once, with its count.
+
+    Returns a dict of code to the number of trials that picked it, in rising
+    code order. The trials are those of noisy_choices with the same seed.
+    """
+    integer_codes(overshoot)
+    chosen = noisy_choices(overshoot, reading_rms, trials, seed)
+    codes, counts = np.unique(chosen, return_counts=True)
+    return {int(code): int(count) for code, count in zip(codes, counts)}
+
+
+def reading_margin(overshoot, code, reading_rms):
+    """Least |overshoot(code) - overshoot(neighbour)| over the reading noise.
+
+    The neighbours are code - 1 and code + 1, or the one of them that exists
+    at either end of the range. The codes must run without a gap.
+    """
+    if not (math.isfinite(reading_rms) and reading_rms > 0):
+        raise MeasureError(f"reading noise must be finite and positive, not {reading_rms}")
+    codes = integer_codes(overshoot)
+    if len(codes) < 2 or codes != list(range(codes[0], codes[0] + len(codes))):
+        raise MeasureError(f"codes {codes} are not a run of two or more")
+    if code not in overshoot:
+        raise MeasureError(f"code {code} has no reading")
+    neighbours = [other for other in (code - 1, code + 1) if other in overshoot]
+    for other in [code] + neighbours:
+        if not math.isfinite(overshoot[other]):
+            raise MeasureError(f"code {other}: overshoot is {overshoot[other]}")
+    return min(abs(overshoot[code] - overshoot[other]) for other in neighbours) / reading_rms
+
+
+def worst_code(values):
+    """Code with the greatest value, the lower code on an exact tie."""
+    if not values:
+        raise MeasureError("no codes to judge")
+    for code, value in values.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"code {code}: value is {value}")
+    worst = max(values.values())
+    return min(code for code, value in values.items() if value == worst)
+
+
 # -----------------------------------------------------------------------------
 # Loop gain
 # -----------------------------------------------------------------------------

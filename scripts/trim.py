@@ -9,6 +9,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -58,6 +59,7 @@ SEED        = 1
 # cells that the drawn core follows) times the gain of two. The test runs at
 # 27 C, so this is an upper bound.
 READ_NOISE  = 1.54e-3      # V rms
+WORKERS     = 2            # step runs at once
 
 ROOT        = Path.cwd()
 STAGE       = ROOT / "cells" / "elacas.spice"
@@ -201,7 +203,7 @@ def pins(vdd, code, rst_n):
     return "\n".join(lines)
 
 
-def step_deck(code, vdd, header, netlist):
+def step_deck(code, vdd, header, netlist, output="step.txt"):
     # rst_n pulses low first so the decision register starts known
     return f"""* trim step, code {code}
 .include {header}
@@ -221,7 +223,7 @@ set wr_vecnames
 save v(phi2) {NEXT_CAP}
 option klu reltol=1e-4
 tran 100p {END / NS:.4f}n {WARMUP / NS:g}n {STEP_MAX / NS:g}n
-wrdata step.txt v(phi2) {NEXT_CAP}
+wrdata {output} v(phi2) {NEXT_CAP}
 .endc
 .end
 """
@@ -453,14 +455,44 @@ def production_header(text, temp, vdd):
 
 
 def step_run(directory, name, code, vdd, header, netlist, notes):
-    path, _ = simulate(directory, name, step_deck(code, vdd, header, netlist), "step.txt")
+    # each run writes its own record, since runs share the directory
+    output = f"{name}.wr"
+    path, _ = simulate(directory, name, step_deck(code, vdd, header, netlist, output), output)
     overshoot, settle, peak, start, final = measure_step(path)
     notes.append(f"{name}: next-stage capacitor {start:.6f} V at phi2, {final:.6f} V at the end, "
                  f"peak {peak:.3f}% of the step above it")
     return overshoot, settle, peak
 
 
-def production_search(directory, header, netlist, temp, vdd, notes):
+def step_runs(directory, names, vdd, header, netlist, notes, workers=1):
+    """Headline steps of several codes, at most `workers` runs at once.
+
+    names maps each code to its run's name. Results and notes come back in the
+    order of names, whichever run ends first. A failed run stops the runs not
+    yet started and raises once the running ones have ended.
+    """
+    if workers < 1:
+        raise TrimError(f"{workers} workers, fewer than one")
+
+    def one(code, name):
+        own = []
+        return step_run(directory, name, code, vdd, header, netlist, own), own
+
+    pool = ThreadPoolExecutor(max_workers=workers)
+    try:
+        futures = {code: pool.submit(one, code, name) for code, name in names.items()}
+        results = {code: future.result() for code, future in futures.items()}
+    finally:
+        pool.shutdown(cancel_futures=True)
+
+    steps = {}
+    for code, (step, own) in results.items():
+        steps[code] = step
+        notes.extend(own)
+    return steps
+
+
+def production_search(directory, header, netlist, temp, vdd, notes, workers=1):
     """Each code's headline step at production conditions, and the chosen code.
 
     Returns whether the corner is itself at production conditions, each
@@ -472,8 +504,8 @@ def production_search(directory, header, netlist, temp, vdd, notes):
     if not at_production:
         production = directory / "header_production.spice"
         production.write_text(production_text)
-    steps = {code: step_run(directory, f"prod_step_c{code}", code, PROD_VDD, production, netlist, notes)
-             for code in CODES}
+    names = {code: f"prod_step_c{code}" for code in CODES}
+    steps = step_runs(directory, names, PROD_VDD, production, netlist, notes, workers)
     code = measure.choose_code({code: step[0] for code, step in steps.items()})
     return at_production, steps, code
 
@@ -495,7 +527,7 @@ def main():
     notes = []
 
     # code search on the headline step at production conditions
-    at_production, steps, code = production_search(directory, header, netlist, temp, vdd, notes)
+    at_production, steps, code = production_search(directory, header, netlist, temp, vdd, notes, WORKERS)
     overshoot = {step_code: step[0] for step_code, step in steps.items()}
     for step_code, (residual, settle, _) in steps.items():
         figure(f"prod_overshoot_pct_c{step_code}", residual)
@@ -503,19 +535,38 @@ def main():
     figure("code", code)
 
     # noise on the readings, averaged and single
-    for suffix, count in (("", CONVERSIONS), ("_single", 1)):
-        reading_rms = 100.0 * READ_NOISE / math.sqrt(count) / STEP
-        figure(f"code_noise_agree{suffix}_pct", measure.choice_agreement(overshoot, reading_rms, TRIALS, SEED))
+    reading_rms = 100.0 * READ_NOISE / math.sqrt(CONVERSIONS) / STEP
+    single_rms = 100.0 * READ_NOISE / STEP
+    figure("code_noise_agree_pct", measure.choice_agreement(overshoot, reading_rms, TRIALS, SEED))
+    figure("code_noise_agree_single_pct", measure.choice_agreement(overshoot, single_rms, TRIALS, SEED))
 
-    # headline step at the corner with the production code
+    # codes that the noisy procedure picks
+    picked = measure.picked_codes(overshoot, reading_rms, TRIALS, SEED)
+    figure("code_set_low", min(picked))
+    figure("code_set_high", max(picked))
+    figure("code_set_count", len(picked))
+    for picked_code, count in picked.items():
+        figure(f"code_set_share_c{picked_code}", 100.0 * count / TRIALS)
+        notes.append(f"noisy procedure: code {picked_code} in {count} of {TRIALS} trials")
+    figure("reading_margin", measure.reading_margin(overshoot, code, reading_rms))
+
+    # headline step at the corner with every picked code
+    # The noiseless code is judged too, even in the unlikely case that no
+    # noisy trial picks it, because it sets the loop-gain figures.
+    judged = sorted(set(picked) | {code})
     if at_production:
-        corner_overshoot, corner_settle, corner_peak = steps[code]
+        corner = {step_code: steps[step_code] for step_code in judged}
     else:
-        corner_overshoot, corner_settle, corner_peak = step_run(directory, f"step_c{code}", code, vdd, header,
-                                                                netlist, notes)
-    figure("overshoot_pct", corner_overshoot)
-    figure("peak_pct", corner_peak)
-    figure("settle_ns", corner_settle / NS)
+        names = {step_code: f"step_c{step_code}" for step_code in judged}
+        corner = step_runs(directory, names, vdd, header, netlist, notes, WORKERS)
+    settle = {step_code: step[1] for step_code, step in corner.items()}
+    for step_code, value in settle.items():
+        figure(f"settle_ns_c{step_code}", value / NS)
+    worst = measure.worst_code(settle)
+    figure("overshoot_pct", corner[code][0])
+    figure("peak_pct", corner[code][2])
+    figure("settle_ns", settle[worst] / NS)
+    figure("settle_code", worst)
 
     # boost voltage that clocking leaves on a switch
     plates = boost_plates(netlist)

@@ -265,6 +265,81 @@ def test_noisy_choices_fail():
 
 
 # -----------------------------------------------------------------------------
+# Set of picked codes, reading margin, worst code
+# -----------------------------------------------------------------------------
+
+def test_picked_codes_far_apart():
+    assert measure.picked_codes({3: 0.5, 4: 0.002, 5: -0.5}, 0.003, 1000, 1) == {4: 1000}
+
+
+def test_picked_codes_near_equal():
+    picked = measure.picked_codes({2: 1.2, 5: 1.1}, 0.05, 20000, 7)
+    assert list(picked) == [2, 5]
+    assert sum(picked.values()) == 20000
+    assert 100 * picked[5] / 20000 == pytest.approx(PHI_ONE, abs=1.2)
+
+
+def test_picked_codes_both_orders():
+    assert measure.picked_codes({3: 0.01, 4: 0.5}, 0.01, 1000, 1) == {3: 1000}
+    assert measure.picked_codes({3: 0.5, 4: 0.01}, 0.01, 1000, 1) == {4: 1000}
+    assert measure.picked_codes({4: 0.01, 3: 0.5}, 0.01, 1000, 1) == {4: 1000}
+
+
+def test_picked_codes_three_apart():
+    picked = measure.picked_codes({3: 0.006, 4: 0.0, 5: -0.006}, 0.003, 1000, 1)
+    assert list(picked) == [3, 4, 5]
+    assert picked[4] > picked[3] and picked[4] > picked[5]
+
+
+@pytest.mark.parametrize("overshoot, reading_rms, trials", [
+    ({}, 0.1, 10), ({0: 0.1, 1: float("nan")}, 0.1, 10), ({"3": 0.1, "4": 0.2}, 0.1, 10),
+    ({0.5: 0.1}, 0.1, 10), ({0: 0.1, 1: 0.2}, float("nan"), 10), ({0: 0.1, 1: 0.2}, 0.1, 0),
+])
+def test_picked_codes_fail(overshoot, reading_rms, trials):
+    with pytest.raises(MeasureError):
+        measure.picked_codes(overshoot, reading_rms, trials, 1)
+
+
+def test_reading_margin_known():
+    readings = {3: 0.0114, 4: 0.0026, 5: -0.0061}
+    assert measure.reading_margin(readings, 4, 0.001) == pytest.approx(8.7, rel=1e-9)
+    mirrored = {3: -0.0061, 4: 0.0026, 5: 0.0114}
+    assert measure.reading_margin(mirrored, 4, 0.001) == pytest.approx(8.7, rel=1e-9)
+
+
+def test_reading_margin_neighbours_only():
+    readings = {2: 5.0, 3: 0.01, 4: 0.0, 5: -0.02, 6: 9.0}
+    assert measure.reading_margin(readings, 4, 0.005) == pytest.approx(2.0, rel=1e-9)
+    assert measure.reading_margin({0: 0.03, 1: 0.01, 2: 0.0}, 0, 0.01) == pytest.approx(2.0, rel=1e-9)
+    assert measure.reading_margin({5: 0.0, 6: 0.01, 7: 0.04}, 7, 0.01) == pytest.approx(3.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("readings, code, reading_rms", [
+    ({}, 4, 0.001), ({4: 0.0}, 4, 0.001), ({3: 0.01, 5: 0.02}, 3, 0.001), ({3: 0.01, 4: 0.0}, 5, 0.001),
+    ({3: float("nan"), 4: 0.0, 5: 0.01}, 4, 0.001), ({3: 0.01, 4: 0.0}, 4, 0.0),
+    ({3: 0.01, 4: 0.0}, 4, float("nan")), ({"3": 0.01, "4": 0.0}, "4", 0.001),
+])
+def test_reading_margin_fails(readings, code, reading_rms):
+    with pytest.raises(MeasureError):
+        measure.reading_margin(readings, code, reading_rms)
+
+
+def test_worst_code_both_orders():
+    assert measure.worst_code({3: 38.4, 4: 39.5, 5: 40.7}) == 5
+    assert measure.worst_code({3: 40.7, 4: 39.5, 5: 38.4}) == 3
+    assert measure.worst_code({5: 40.7, 4: 39.5, 3: 38.4}) == 5
+    assert measure.worst_code({4: 39.5, 5: 39.5}) == 4
+    assert measure.worst_code({5: 39.5, 4: 39.5}) == 4
+
+
+def test_worst_code_fails():
+    with pytest.raises(MeasureError):
+        measure.worst_code({})
+    with pytest.raises(MeasureError):
+        measure.worst_code({4: 39.5, 5: float("nan")})
+
+
+# -----------------------------------------------------------------------------
 # Loop gain
 # -----------------------------------------------------------------------------
 

@@ -6,6 +6,8 @@ import math
 import os
 import subprocess
 import sys
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -211,6 +213,12 @@ def test_measure_step_without_warmup(tmp_path):
         trim.measure_step(tmp_path / "step.txt")
 
 
+def test_step_deck_record_name():
+    args = (3, 1.8, Path("/run/header.spice"), Path("/run/cells.spice"))
+    assert "wrdata step.txt v(phi2) v(nload)" in trim.step_deck(*args)
+    assert "wrdata prod_step_c3.wr v(phi2) v(nload)" in trim.step_deck(*args, "prod_step_c3.wr")
+
+
 def test_step_deck_saves_after_warmup():
     deck = trim.step_deck(3, 1.8, Path("/run/header.spice"), Path("/run/cells.spice"))
     assert f"tran 100p {trim.END / NS:.4f}n {trim.WARMUP / NS:g}n" in deck
@@ -336,6 +344,75 @@ def test_simulate_clears_old_output(stub_ngspice):
     (stub_ngspice / "out.txt").write_text("time v(a)\n")
     with pytest.raises(TrimError):
         trim.simulate(stub_ngspice, "run", "* nothing\n", "out.txt")
+
+
+# -----------------------------------------------------------------------------
+# Step runs in a pool
+# -----------------------------------------------------------------------------
+
+class FakeSteps:
+    """Stand-in for step_run that counts the runs going at once.
+
+    Lower codes take longer, so runs end out of code order. A code in `fail`
+    raises after its delay.
+    """
+
+    def __init__(self, fail=()):
+        self.lock = threading.Lock()
+        self.running = 0
+        self.most = 0
+        self.started = []
+        self.fail = set(fail)
+
+    def __call__(self, directory, name, code, vdd, header, netlist, notes):
+        with self.lock:
+            self.running += 1
+            self.most = max(self.most, self.running)
+            self.started.append(code)
+        time.sleep(0.02 * (8 - code))
+        with self.lock:
+            self.running -= 1
+        if code in self.fail:
+            raise TrimError(f"{name}: failed")
+        notes.append(f"{name} at {vdd:g} V")
+        return 0.01 * code, 30e-9 + code * 1e-9, 15.0 + code
+
+
+def test_step_runs_order_and_pool(monkeypatch):
+    fake = FakeSteps()
+    monkeypatch.setattr(trim, "step_run", fake)
+    names = {code: f"prod_step_c{code}" for code in range(8)}
+    notes = ["before"]
+    steps = trim.step_runs(Path("/run"), names, 1.8, Path("/h"), Path("/n"), notes, workers=2)
+    assert list(steps) == list(range(8))
+    assert steps[5] == pytest.approx((0.05, 35e-9, 20.0), rel=1e-12)
+    assert notes == ["before"] + [f"prod_step_c{code} at 1.8 V" for code in range(8)]
+    assert fake.most == 2
+
+
+def test_step_runs_one_at_a_time(monkeypatch):
+    fake = FakeSteps()
+    monkeypatch.setattr(trim, "step_run", fake)
+    steps = trim.step_runs(Path("/run"), {5: "step_c5", 3: "step_c3"}, 1.7, Path("/h"), Path("/n"), [])
+    assert list(steps) == [5, 3]
+    assert fake.most == 1 and fake.started == [5, 3]
+
+
+def test_step_runs_failure_stops_the_rest(monkeypatch):
+    fake = FakeSteps(fail={1})
+    monkeypatch.setattr(trim, "step_run", fake)
+    names = {code: f"prod_step_c{code}" for code in range(8)}
+    notes = []
+    with pytest.raises(TrimError):
+        trim.step_runs(Path("/run"), names, 1.8, Path("/h"), Path("/n"), notes, workers=2)
+    assert notes == []
+    assert 7 not in fake.started
+
+
+def test_step_runs_needs_a_worker(monkeypatch):
+    monkeypatch.setattr(trim, "step_run", FakeSteps())
+    with pytest.raises(TrimError):
+        trim.step_runs(Path("/run"), {4: "step_c4"}, 1.8, Path("/h"), Path("/n"), [], workers=0)
 
 
 def test_command_without_settings_fails():
