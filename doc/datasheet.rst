@@ -523,9 +523,13 @@ below.
      - 0 or more
 
 The slow corner is the kit's ss view at 100 C and 1.6 V and the fast one its
-ff view at -40 C and 1.95 V, both with a 5% derate. The tightest path is phi2
-to a reference enable, which must settle within the 2.5 ns gap after phi2
-rises.
+ff view at -40 C and 1.95 V, both with a 5% derate. The kit has no Liberty
+view of sky130_fd_sc_hd hotter than 100 C, so the flow times the logic at 100
+C at most, while the stage runs to 125 C. Static timing from 100 to 125 C is
+not checked. The ctrl bench runs the same netlist on transistors at every
+corner of the stage, 125 C included, and holds the enables' levels and windows
+there (ctrl_levels). The tightest path is phi2 to a reference enable, which
+must settle within the 2.5 ns gap after phi2 rises.
 
 5. Trim procedure
 =================
@@ -931,6 +935,47 @@ in section 4.1 with the extracted core, is given below, input-referred.
 
 OTA1's thermal noise over the loop's wide band dominates. The stretch row
 (150 uV) is missed.
+
+The share of each block in the input-referred noise power at tt and 125 C is
+given below, from ``signoff sim signoff/elacas.toml noise --corner tt`` on the
+extracted core (744.9 uV in all). scripts/noise_estimate.py places every device
+in its block by the nets on its terminals, which the extraction keeps while it
+renumbers the devices, and reports a device that fits no block as unknown. The
+bench prints each share as noise_share_BLOCK_pct and lists the five largest
+devices in its log.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Share of noise power (%)
+   * - OTA1
+     - 79.15
+   * - GMO
+     - 8.65
+   * - GMF
+     - 4.59
+   * - Bias
+     - 3.16
+   * - OTA2
+     - 1.59
+   * - OTA3 and trim
+     - 1.32
+   * - kT/C
+     - 1.24
+   * - Switches, next stage's included
+     - 0.26
+   * - Bench resistors (references, input, clocks)
+     - 0.04
+   * - Control logic
+     - 0.004
+   * - Unknown
+     - 0
+
+Four of the five largest devices are OTA1's. Its input pair gives 56.2%
+(31.4% from the device on x, 24.8% from the one on VCMX) and its PMOS mirror
+21.1%. The fifth is GMO's input device on VCMX (2.9%). OTA1's gm and load are
+therefore the lever on the noise.
 
 8. Error budget
 ===============

@@ -9,10 +9,10 @@ LOGIC_SOURCES := rtl/elacas_ctrl.sv logic/elacas_ctrl.tcl logic/elacas_ctrl_driv
 
 logic: $(LOGIC_DIR)/elacas_ctrl.spice
 
-# abc writes its scratch files under TMPDIR
+# abc writes its scratch files under TMPDIR, kept in the build folder
 $(LOGIC_DIR)/elacas_ctrl.v: $(LOGIC_SOURCES)
-	mkdir -p $(LOGIC_DIR)
-	TMPDIR=/tmp yosys -q -l $(LOGIC_DIR)/yosys.log -c logic/elacas_ctrl.tcl
+	mkdir -p $(LOGIC_DIR)/tmp
+	TMPDIR=$(abspath $(LOGIC_DIR)/tmp) yosys -q -l $(LOGIC_DIR)/yosys.log -c logic/elacas_ctrl.tcl
 
 $(LOGIC_DIR)/elacas_ctrl.spice: $(LOGIC_DIR)/elacas_ctrl.v scripts/ctrl_netlist.py
 	python3 scripts/ctrl_netlist.py $< $@

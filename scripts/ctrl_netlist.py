@@ -43,6 +43,7 @@ PORTS = [
     ("vss",    None),
 ]
 
+KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SUPPLY_PINS = {"VGND": "vss", "VNB": "vss", "VPWR": "vdd", "VPB": "vdd"}
 OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "HI", "LO", "COUT", "SUM", "Z", "GCLK"}
 CELL_PREFIX = "sky130_fd_sc_hd__"
@@ -55,6 +56,13 @@ class NetlistError(Exception):
 # -----------------------------------------------------------------------------
 # Kit port orders
 # -----------------------------------------------------------------------------
+
+def kit_library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise NetlistError("PDK_ROOT is not set; set it to the folder that holds sky130A, or give --kit")
+    return os.path.join(root, KIT_LIBRARY)
+
 
 def read_kit_ports(path):
     ports = {}
@@ -383,16 +391,14 @@ def convert(verilog_text, kit_ports, source_name="the netlist"):
 
 
 def main():
-    kit_default = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                               "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
     parser = argparse.ArgumentParser(description="Write elacas_ctrl as a SPICE subcircuit of kit cells.")
     parser.add_argument("verilog", help="Yosys netlist (write_verilog -noattr)")
     parser.add_argument("spice", help="subcircuit to write")
-    parser.add_argument("--kit", default=kit_default, help="sky130_fd_sc_hd SPICE library")
+    parser.add_argument("--kit", help="sky130_fd_sc_hd SPICE library, by default the one under PDK_ROOT")
     args = parser.parse_args()
 
     try:
-        kit_ports = read_kit_ports(args.kit)
+        kit_ports = read_kit_ports(args.kit or kit_library())
         with open(args.verilog) as handle:
             text = convert(handle.read(), kit_ports, args.verilog)
     except (OSError, NetlistError) as error:

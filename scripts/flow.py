@@ -23,6 +23,9 @@ LOGS     = WORK / "logs" / STAGE
 RESULTS  = WORK / "results" / STAGE
 
 ROUTE_KEYS = ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets")
+
+# The slow corner is ss at 100 C, the kit's hottest Liberty view of these
+# cells. The stage runs to 125 C, so no slack here covers 100 to 125 C.
 CORNERS    = ("slow", "fast")
 CHECKS     = ("setup", "hold")
 
@@ -162,6 +165,13 @@ def make_command(flow_home, *targets):
             f"WORK_HOME={WORK.resolve()}", *targets]
 
 
+def flow_environment():
+    """Environment of the flow, with the scratch of abc and yosys in the work folder."""
+    scratch = WORK / "tmp"
+    scratch.mkdir(parents=True, exist_ok=True)
+    return dict(os.environ, TMPDIR=str(scratch.resolve()))
+
+
 def run_flow():
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not Path(flow_home, "Makefile").is_file():
@@ -172,8 +182,7 @@ def run_flow():
     shutil.rmtree(WORK, ignore_errors=True)
     WORK.mkdir(parents=True)
 
-    # abc and yosys write their scratch files under TMPDIR
-    environment = dict(os.environ, TMPDIR="/tmp")
+    environment = flow_environment()
     with FLOW_LOG.open("w") as log:
         for target in ("finish", "run"):
             result = subprocess.run(make_command(flow_home, target), cwd=ROOT, env=environment,

@@ -11,13 +11,32 @@ from pathlib import Path
 
 import numpy as np
 
-PHASE1_FILE = "noise_phase1.raw"
-PHASE2_FILE = "noise_phase2.raw"
-SETUP_FILE  = "noise_setup.txt"
-SETUP_KEYS  = ("interval_s", "gain", "ktc_v2", "amplifier", "sampled")
-SPECTRA     = "Noise Spectral Density Curves"
-FLICKER     = "1overf"
-AGREE       = 1e-6         # relative, device total against its generators
+PHASE1_FILE  = "noise_phase1.raw"
+PHASE2_FILE  = "noise_phase2.raw"
+SETUP_FILE   = "noise_setup.txt"
+DEVICES_FILE = "noise_devices.txt"
+GROUPS       = ("bias", "switches", "logic", "sources")
+SETUP_KEYS   = ("interval_s", "gain", "ktc_v2", "amplifier", "sampled", "core") + GROUPS
+SPECTRA      = "Noise Spectral Density Curves"
+FLICKER      = "1overf"
+AGREE        = 1e-6        # relative, device total against its generators
+LISTED       = 5           # devices named in the log
+
+# Nets that belong to one block of elacas_core alone. The extraction renumbers
+# the devices but keeps these names, so they place a device in the schematic
+# and in the extracted core alike.
+CORE_NETS = {
+    "ota1": ("o1t", "o1d"),
+    "ota2": ("o2t", "o2d"),
+    "ota3": ("o3t", "o3d", "g3b0", "g3b1", "g3b2"),
+    "gmf":  ("ft", "fd", "fo", "fdc"),
+    "gmo":  ("ot", "od", "oo", "odc"),
+}
+BLOCKS       = tuple(CORE_NETS) + GROUPS + ("ktc", "unknown")
+
+# terminals read from the listing, by device letter
+TERMINALS    = {"m": 4, "r": 2}
+LISTING_LINE = re.compile(r"^\s*\d+ : (\S+)(.*)$")
 
 
 class NoiseError(Exception):
@@ -117,10 +136,43 @@ def read_setup(path):
             raise NoiseError(f"{path}: {key} {setup[key][0]!r} is not a number") from None
         if not (math.isfinite(numbers[key]) and numbers[key] > 0):
             raise NoiseError(f"{path}: {key} must be positive, not {setup[key][0]}")
-    if len(setup["amplifier"]) != 1:
-        raise NoiseError(f"{path}: amplifier takes one instance path")
-    return {**numbers, "amplifier": setup["amplifier"][0].lower(),
-            "sampled": [name.lower() for name in setup["sampled"]]}
+    for key in ("amplifier", "core"):
+        if len(setup[key]) != 1:
+            raise NoiseError(f"{path}: {key} takes one instance path")
+    paths = {key: [name.lower() for name in setup[key]] for key in ("sampled",) + GROUPS}
+    return {**numbers, "amplifier": setup["amplifier"][0].lower(), "core": setup["core"][0].lower(), **paths}
+
+
+def read_listing(path):
+    """Terminal nets of each device in ngspice's expanded listing (listing e).
+
+    Returns a dict of device path, as device_spectra names it, to its nets cut
+    to their last name (xdut.xamp.xcore.o1t -> o1t). MOS devices and resistors
+    carry their terminals, other devices an empty tuple.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseError(f"{path}: no such file")
+    devices = {}
+    for line in path.read_text(errors="replace").splitlines():
+        if not line.strip() or line.strip().startswith("*"):
+            continue
+        match = LISTING_LINE.match(line)
+        if not match:
+            raise NoiseError(f"{path}: unreadable line {line[:80]!r}")
+        name, rest = match.group(1).lower(), match.group(2).split()
+        if name.startswith("."):
+            continue
+        count = TERMINALS.get(name[0], 0)
+        if len(rest) < count:
+            raise NoiseError(f"{path}: {name} has {len(rest)} of its {count} terminals")
+        device = re.sub(r"^[a-z]\.", "", name)
+        if device in devices:
+            raise NoiseError(f"{path}: {device} is listed twice")
+        devices[device] = tuple(net.lower().rsplit(".", 1)[-1] for net in rest[:count])
+    if not devices:
+        raise NoiseError(f"{path}: no devices")
+    return devices
 
 
 # -----------------------------------------------------------------------------
@@ -244,7 +296,8 @@ def estimate(frequency, phase1, phase2, setup):
     noise reach the residue as VCMX does. Each generator of the amplifier is
     therefore sampled twice, with weights a and b = a - 1/G, a taken from the
     two phases' amplifier noise at the lowest frequency. The devices that the
-    kT/C of Cs stands for are left out of phase 1.
+    kT/C of Cs stands for are left out of phase 1. parts["devices"] holds each
+    device's own power, and these add up to amp plus other.
     """
     if set(phase1) != set(phase2):
         raise NoiseError("the two phases list different devices")
@@ -276,32 +329,88 @@ def estimate(frequency, phase1, phase2, setup):
         raise NoiseError(f"phase-2 noise gain {a:.3g} is not above 1/G")
 
     # every generator on its own, since each reaches the two samples by its own path
-    def amplifier_power(white):
+    def amplifier_power(path, white):
+        if set(phase1[path]) != set(phase2[path]):
+            raise NoiseError(f"{path} has different generators in the two phases")
         power = 0.0
-        for path in amplifier:
-            if set(phase1[path]) != set(phase2[path]):
-                raise NoiseError(f"{path} has different generators in the two phases")
-            for generator in phase1[path]:
-                if not (white and generator == FLICKER):
-                    power += sampled_twice(frequency, phase1[path][generator],
-                                           phase2[path][generator] / gain ** 2, b, setup["interval_s"])
+        for generator in phase1[path]:
+            if not (white and generator == FLICKER):
+                power += sampled_twice(frequency, phase1[path][generator],
+                                       phase2[path][generator] / gain ** 2, b, setup["interval_s"])
         return power
 
+    devices = {path: amplifier_power(path, white=False) for path in amplifier}
+    for path in others:
+        devices[path] = integral(density(phase2, [path]), frequency) / gain ** 2
+        if path in kept:
+            devices[path] += integral(density(phase1, [path]), frequency)
+
     parts = {
-        "amp": amplifier_power(white=False),
-        "amp_white": amplifier_power(white=True),
-        "other": integral(density(phase1, kept), frequency)
-        + integral(density(phase2, others), frequency) / gain ** 2,
+        "amp": sum(devices[path] for path in amplifier),
+        "amp_white": sum(amplifier_power(path, white=True) for path in amplifier),
+        "other": sum(devices[path] for path in others),
         "ktc": setup["ktc_v2"],
         "phase1": integral(density(phase1, amplifier + kept), frequency),
         "phase2": integral(density(phase2, amplifier + others), frequency) / gain ** 2,
         "a": a,
         "b": b,
+        "devices": devices,
     }
     if parts["amp"] < parts["amp_white"]:
         raise NoiseError("the amplifier's noise with flicker is below its white noise alone")
     parts["total"] = parts["amp"] + parts["other"] + parts["ktc"]
     return parts
+
+
+# -----------------------------------------------------------------------------
+# Contributors
+# -----------------------------------------------------------------------------
+
+def classify(paths, nets, setup):
+    """Block of each device: {path: block}, and {path: reason} for the unknown.
+
+    A device of the core belongs to the one block whose nets it touches. Any
+    other device belongs to the group of the setup whose instance holds it.
+    A device that matches no block, or more than one, is unknown.
+    """
+    owner = {net: block for block, names in CORE_NETS.items() for net in names}
+    blocks, reasons = {}, {}
+    for path in paths:
+        if under(path, setup["core"]):
+            if not nets.get(path):
+                found, reason = set(), "has no terminal nets in the listing"
+            else:
+                found = {owner[net] for net in nets[path] if net in owner}
+                reason = f"has nets {' '.join(nets[path])}"
+        else:
+            found = {group for group in GROUPS if any(under(path, prefix) for prefix in setup[group])}
+            reason = "lies under no instance of the setup's groups" if not found else "lies under several groups"
+        if len(found) == 1:
+            blocks[path] = found.pop()
+        else:
+            blocks[path] = "unknown"
+            reasons[path] = reason if not found else f"{reason}, of {' and '.join(sorted(found))}"
+    return blocks, reasons
+
+
+def shares(devices, ktc, blocks):
+    """Share of the input-referred noise power, in %, of each block and device.
+
+    Returns {block: %} over every block of BLOCKS, and (path, block, %) for
+    each device, largest first.
+    """
+    total = sum(devices.values()) + ktc
+    if not (math.isfinite(total) and total > 0):
+        raise NoiseError(f"total noise power {total} is not positive")
+    if any(power < -1e-9 * total for power in devices.values()):
+        raise NoiseError("a device gives negative noise power")
+    by_block = dict.fromkeys(BLOCKS, 0.0)
+    by_block["ktc"] = ktc
+    for path, power in devices.items():
+        by_block[blocks[path]] += power
+    ranked = sorted(devices, key=lambda path: (-devices[path], path))
+    return ({block: 100 * power / total for block, power in by_block.items()},
+            [(path, blocks[path], 100 * devices[path] / total) for path in ranked])
 
 
 # -----------------------------------------------------------------------------
@@ -320,6 +429,9 @@ def main(argv):
         if frequency1.shape != frequency2.shape or not np.allclose(frequency1, frequency2, rtol=1e-12):
             raise NoiseError("the two phases have different frequencies")
         parts = estimate(frequency1, phase1, phase2, setup)
+        nets = read_listing(folder / DEVICES_FILE)
+        blocks, reasons = classify(parts["devices"], nets, setup)
+        block_shares, device_shares = shares(parts["devices"], parts["ktc"], blocks)
     except NoiseError as error:
         print(f"noise_estimate: {error}", file=sys.stderr)
         return 1
@@ -331,6 +443,18 @@ def main(argv):
     print(f"in_uv = {math.sqrt(parts['total']) * 1e6:.6g}")
     print("in_uv is an estimate from .noise of the static phases, 1 kHz to 100 GHz, with the reset's "
           "sampling of the amplifier's noise, and kT/C; it is not a periodic noise analysis")
+
+    # contributors, as a list for the log and one figure a block
+    print("share of the input-referred noise power by block, largest first:")
+    for block in sorted(BLOCKS, key=lambda name: -block_shares[name]):
+        print(f"  {block:<10} {block_shares[block]:8.2f} %")
+    print(f"the {LISTED} largest devices:")
+    for path, block, share in device_shares[:LISTED]:
+        print(f"  {path:<50} {block:<10} {share:8.2f} %   {' '.join(nets.get(path, ()))}")
+    for path in sorted(reasons):
+        print(f"unknown device {path} {reasons[path]}")
+    for block in BLOCKS:
+        print(f"noise_share_{block}_pct = {block_shares[block]:.4g}")
     return 0
 
 

@@ -105,3 +105,12 @@ def test_make_command_paths_are_absolute():
     assert settings["DESIGN_CONFIG"].endswith("flow/config.mk")
     assert Path(settings["WORK_HOME"]).is_absolute()
     assert settings["WORK_HOME"].endswith("build/flow")
+
+
+def test_scratch_stays_in_the_work_folder(tmp_path, monkeypatch):
+    monkeypatch.setattr(flow, "WORK", tmp_path / "flow")
+    monkeypatch.setenv("TMPDIR", "/elsewhere")
+    environment = flow.flow_environment()
+    scratch = Path(environment["TMPDIR"])
+    assert scratch.is_absolute() and scratch.is_dir()
+    assert scratch.parent == (tmp_path / "flow").resolve()

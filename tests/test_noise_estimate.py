@@ -16,7 +16,8 @@ from noise_estimate import NoiseError  # noqa: E402
 CASES = Path(__file__).resolve().parent / "cases"
 INTERVAL = 51e-9
 SETUP = {"interval_s": INTERVAL, "gain": 2.0, "ktc_v2": 1e-8, "amplifier": "xdut.xamp",
-         "sampled": ["xdut.xsin"]}
+         "sampled": ["xdut.xsin"], "core": "xdut.xamp.xcore", "bias": ["xdut.xamp.xbias"],
+         "switches": ["xdut.xsin", "xnext"], "logic": ["xdut.xctrl"], "sources": ["rin", "rrefp"]}
 
 
 def log_grid(start, stop, per_decade=20):
@@ -116,12 +117,137 @@ def test_read_setup():
     assert setup["ktc_v2"] == pytest.approx(6.87237e-9)
     assert setup["amplifier"] == "xdut.xamp"
     assert setup["sampled"] == ["xdut.xsin", "xdut.xsfb", "rin"]
+    assert setup["core"] == "xdut.xamp.xcore"
+    assert setup["bias"] == ["xdut.xamp.xbias"]
+    assert setup["switches"][-2:] == ["xnext", "xnref"]
+    assert setup["logic"] == ["xdut.xctrl"]
+    assert setup["sources"][:2] == ["rin", "rcmx"]
 
 
 @pytest.mark.parametrize("name", ["noise_setup_garbled.txt", "noise_setup_no_ktc.txt", "absent.txt"])
 def test_read_setup_bad(name):
     with pytest.raises(NoiseError):
         noise_estimate.read_setup(CASES / name)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("core xdut.xamp.xcore\n", ""),
+    lambda text: text.replace("core xdut.xamp.xcore", "core xdut.xamp.xcore xdut.xamp.xbias"),
+    lambda text: text.replace("logic xdut.xctrl", "logic"),
+])
+def test_read_setup_bad_groups(tmp_path, change):
+    path = tmp_path / "noise_setup.txt"
+    path.write_text(change((CASES / "noise_setup.txt").read_text()))
+    with pytest.raises(NoiseError):
+        noise_estimate.read_setup(path)
+
+
+# -----------------------------------------------------------------------------
+# Device listing
+# -----------------------------------------------------------------------------
+
+def test_read_listing():
+    nets = noise_estimate.read_listing(CASES / "noise_devices.txt")
+    assert nets["xdut.xamp.xcore.x23.msky130_fd_pr__nfet_01v8"] == ("o1d", "x", "o1t", "0")
+    assert nets["xdut.xamp.xcore.x36.msky130_fd_pr__pfet_01v8"] == ("v2", "o2d", "vdd", "vdd")
+    assert nets["xdut.xamp.xbias.xrvb.rhead"] == ("vbs", "rb")
+    assert nets["rin"] == ("vin_s", "vin")
+    assert nets["xdut.xamp.xcore.cw0"] == ()
+    assert nets["vin_s"] == ()
+    assert not any(path.startswith((".", "xdut.xamp.xcore.x23:")) for path in nets)
+    assert len(nets) == 12
+
+
+@pytest.mark.parametrize("name", ["noise_devices_garbled.txt", "noise_devices_short.txt",
+                                  "noise_devices_twice.txt", "absent.txt"])
+def test_read_listing_bad(name):
+    with pytest.raises(NoiseError):
+        noise_estimate.read_listing(CASES / name)
+
+
+def test_read_listing_empty(tmp_path):
+    path = tmp_path / "noise_devices.txt"
+    path.write_text("\t* run at tt\n\n    11 : .end\n")
+    with pytest.raises(NoiseError):
+        noise_estimate.read_listing(path)
+
+
+# -----------------------------------------------------------------------------
+# Blocks and shares
+# -----------------------------------------------------------------------------
+
+def test_classify_extracted_and_schematic_names():
+    nets = noise_estimate.read_listing(CASES / "noise_devices.txt")
+    nets["xdut.xamp.xcore.xm1a.msky130_fd_pr__nfet_01v8"] = ("o1d", "x", "o1t", "0")
+    nets["xdut.xsin.xmn.msky130_fd_pr__nfet_01v8"] = ("vin", "s_in", "cb", "0")
+    nets["xnext.xmp.msky130_fd_pr__pfet_01v8"] = ("vout", "nxb", "nload", "vdd")
+    nets["xdut.xctrl.x03.x0.msky130_fd_pr__nfet_01v8"] = ("0", "a", "b", "0")
+    paths = [path for path in nets if path not in ("xdut.xamp.xcore.cw0", "vin_s")]
+    blocks, reasons = noise_estimate.classify(paths, nets, SETUP)
+    assert reasons == {}
+    assert blocks == {
+        "xdut.xamp.xcore.x23.msky130_fd_pr__nfet_01v8": "ota1",
+        "xdut.xamp.xcore.xm1a.msky130_fd_pr__nfet_01v8": "ota1",
+        "xdut.xamp.xcore.xm1b.msky130_fd_pr__nfet_01v8": "ota1",
+        "xdut.xamp.xcore.x36.msky130_fd_pr__pfet_01v8": "ota2",
+        "xdut.xamp.xcore.x13.msky130_fd_pr__nfet_01v8": "ota3",
+        "xdut.xamp.xcore.x27.msky130_fd_pr__nfet_01v8": "ota3",
+        "xdut.xamp.xcore.x25.msky130_fd_pr__pfet_01v8": "gmf",
+        "xdut.xamp.xcore.xmopb.msky130_fd_pr__pfet_01v8": "gmo",
+        "xdut.xamp.xbias.xmr.msky130_fd_pr__nfet_01v8": "bias",
+        "xdut.xamp.xbias.xrvb.rhead": "bias",
+        "xdut.xsin.xmn.msky130_fd_pr__nfet_01v8": "switches",
+        "xnext.xmp.msky130_fd_pr__pfet_01v8": "switches",
+        "xdut.xctrl.x03.x0.msky130_fd_pr__nfet_01v8": "logic",
+        "rin": "sources",
+    }
+
+
+def test_classify_reports_unknown_devices():
+    nets = {
+        "xdut.xamp.xcore.x40.m": ("ft", "x", "o1t", "0"),
+        "xdut.xamp.xcore.x41.m": ("x", "vcmx", "vout", "0"),
+        "xdut.xamp.xcore.r1": (),
+        "xdut.xamp.xc1.r1": ("v1", "0"),
+        "xnextra.xmn.m": ("a", "b", "c", "0"),
+        "rstray": ("vout", "0"),
+    }
+    blocks, reasons = noise_estimate.classify(list(nets) + ["xdut.xamp.xcore.x42.m"], nets, SETUP)
+    assert set(blocks.values()) == {"unknown"}
+    assert sorted(reasons) == sorted(list(nets) + ["xdut.xamp.xcore.x42.m"])
+    assert "gmf and ota1" in reasons["xdut.xamp.xcore.x40.m"]
+    assert "x vcmx vout 0" in reasons["xdut.xamp.xcore.x41.m"]
+    assert "no terminal nets" in reasons["xdut.xamp.xcore.x42.m"]
+    assert "no instance" in reasons["rstray"]
+
+    overlapping = dict(SETUP, logic=["xnext"])
+    blocks, reasons = noise_estimate.classify(["xnext.xmn.m"], {}, overlapping)
+    assert blocks == {"xnext.xmn.m": "unknown"}
+    assert reasons["xnext.xmn.m"].endswith("of logic and switches")
+
+
+@pytest.mark.parametrize("powers, order", [
+    ({"a": 3e-9, "b": 1e-9}, ["a", "b"]),
+    ({"a": 1e-9, "b": 3e-9}, ["b", "a"]),
+])
+def test_shares_known_answer_in_both_orders(powers, order):
+    blocks = {"a": "ota1", "b": "gmo"}
+    by_block, by_device = noise_estimate.shares(powers, 1e-9, blocks)
+    assert set(by_block) == set(noise_estimate.BLOCKS)
+    assert by_block[blocks[order[0]]] == pytest.approx(60.0)
+    assert by_block[blocks[order[1]]] == pytest.approx(20.0)
+    assert by_block["ktc"] == pytest.approx(20.0)
+    assert by_block["unknown"] == 0
+    assert sum(by_block.values()) == pytest.approx(100.0)
+    assert [path for path, block, share in by_device] == order
+    assert [share for path, block, share in by_device] == pytest.approx([60.0, 20.0])
+
+
+def test_shares_refuse_no_noise_and_negative_power():
+    with pytest.raises(NoiseError):
+        noise_estimate.shares({"a": 0.0}, 0.0, {"a": "ota1"})
+    with pytest.raises(NoiseError):
+        noise_estimate.shares({"a": 2e-9, "b": -1e-9}, 1e-9, {"a": "ota1", "b": "gmo"})
 
 
 # -----------------------------------------------------------------------------
@@ -253,6 +379,10 @@ def test_estimate_parts():
     assert parts["phase1"] == pytest.approx(thermal + flicker + 5 * thermal, rel=1e-9)
     assert parts["phase2"] == pytest.approx(16 * (thermal + flicker) / 4 + 18 * thermal / 4, rel=1e-9)
     assert parts["total"] == pytest.approx(parts["amp"] + parts["other"] + 1e-8, rel=1e-12)
+    devices = parts["devices"]
+    assert devices["xdut.xamp.xm1"] == pytest.approx(parts["amp"], rel=1e-12)
+    assert devices["xdut.xsin.xmn"] == pytest.approx(7 * thermal / 4, rel=1e-9)
+    assert devices["rrefp"] == pytest.approx(5 * thermal + 11 * thermal / 4, rel=1e-9)
 
 
 def test_estimate_flat_amplifier_noise_is_not_lowered():
@@ -284,7 +414,27 @@ def test_estimate_refuses(change):
 # Whole run folder
 # -----------------------------------------------------------------------------
 
-def run_folder(tmp_path, amplifier_gain=2.0):
+LISTING = """\t* run at tt, 1.8 v, 125 c
+
+  2495 : m.xdut.xamp.xm1 xdut.xamp.o1d xdut.x xdut.xamp.o1t 0 xdut.xamp.xm1:nshort_model l=3
+  2495 : m.xdut.xsin.xmn vin xdut.s_in xdut.cb 0 xdut.xsin.xmn:nshort_model l=0.15
+  8334 : rrefp vrefp_s vrefp 10
+"""
+
+RUN_SETUP = """interval_s 51e-9
+gain 2
+ktc_v2 6.87237E-09
+amplifier xdut.xamp
+sampled xdut.xsin
+core xdut.xamp
+bias xdut.xamp.xbias
+switches xdut.xsin
+logic xdut.xctrl
+sources rrefp
+"""
+
+
+def run_folder(tmp_path, amplifier_gain=2.0, listing=LISTING):
     frequency = log_grid(1e3, 1e4)
     phase1, phase2 = stage_spectra(frequency, amplifier_gain)
     names = {"xdut.xamp.xm1": "onoise.m.xdut.xamp.xm1", "xdut.xsin.xmn": "onoise.m.xdut.xsin.xmn",
@@ -293,32 +443,69 @@ def run_folder(tmp_path, amplifier_gain=2.0):
         devices = {names[path]: {generator: np.sqrt(value) for generator, value in generators.items()}
                    for path, generators in phase.items()}
         write_spectra(tmp_path / f"noise_phase{number}.raw", spectra(frequency, devices))
-    (tmp_path / "noise_setup.txt").write_text((CASES / "noise_setup.txt").read_text()
-                                              .replace("xdut.xsfb ", "").replace(" rin", ""))
+    (tmp_path / "noise_setup.txt").write_text(RUN_SETUP)
+    (tmp_path / "noise_devices.txt").write_text(listing)
     return frequency, phase1
+
+
+def figures_of(text):
+    figures = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name] = float(value)
+    return figures
 
 
 def test_main_prints_figures(tmp_path, capsys):
     frequency, phase1 = run_folder(tmp_path)
     assert noise_estimate.main(["noise_estimate.py", str(tmp_path)]) == 0
-    figures = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name] = float(value)
+    output = capsys.readouterr().out
+    figures = figures_of(output)
     thermal = noise_estimate.integral(phase1["xdut.xamp.xm1"]["id"], frequency)
     flicker = noise_estimate.integral(phase1["xdut.xamp.xm1"]["1overf"], frequency)
-    other = 5 * thermal + 18 * thermal / 4
-    expected = math.sqrt(0.25 * (thermal + flicker) + other + 6.87237e-9) * 1e6
-    assert figures["in_uv"] == pytest.approx(expected, rel=1e-3)
+    amplifier = 0.25 * (thermal + flicker)
+    switch = 7 * thermal / 4
+    source = 5 * thermal + 11 * thermal / 4
+    total = amplifier + switch + source + 6.87237e-9
+    assert figures["in_uv"] == pytest.approx(math.sqrt(total) * 1e6, rel=1e-3)
+    shares = {f"noise_share_{block}_pct": 0.0 for block in noise_estimate.BLOCKS}
     assert set(figures) == {"in_phase1_uv", "in_phase2_uv", "in_amp_uv", "in_amp_white_uv", "in_other_uv",
-                            "in_ktc_uv", "in_uv"}
+                            "in_ktc_uv", "in_uv"} | set(shares)
+    shares.update({"noise_share_ota1_pct": 100 * amplifier / total,
+                   "noise_share_switches_pct": 100 * switch / total,
+                   "noise_share_sources_pct": 100 * source / total,
+                   "noise_share_ktc_pct": 100 * 6.87237e-9 / total})
+    for name, value in shares.items():
+        assert figures[name] == pytest.approx(value, rel=2e-3, abs=1e-9), name
+    assert "xdut.xamp.xm1 " in output
+    assert "unknown device" not in output
 
 
-@pytest.mark.parametrize("remove", ["noise_phase1.raw", "noise_phase2.raw", "noise_setup.txt"])
+def test_main_reports_an_unknown_device(tmp_path, capsys):
+    for name, listing in (("clean", LISTING), ("mixed", LISTING.replace("xdut.xamp.o1t", "xdut.xamp.ft"))):
+        (tmp_path / name).mkdir()
+        run_folder(tmp_path / name, listing=listing)
+    assert noise_estimate.main(["noise_estimate.py", str(tmp_path / "clean")]) == 0
+    clean = figures_of(capsys.readouterr().out)
+    assert noise_estimate.main(["noise_estimate.py", str(tmp_path / "mixed")]) == 0
+    output = capsys.readouterr().out
+    figures = figures_of(output)
+    assert figures["noise_share_ota1_pct"] == 0
+    assert figures["noise_share_unknown_pct"] == clean["noise_share_ota1_pct"] > 0
+    assert "unknown device xdut.xamp.xm1 has nets o1d x ft 0, of gmf and ota1" in output
+
+
+@pytest.mark.parametrize("remove", ["noise_phase1.raw", "noise_phase2.raw", "noise_setup.txt", "noise_devices.txt"])
 def test_main_fails_on_a_missing_file(tmp_path, capsys, remove):
     run_folder(tmp_path)
     (tmp_path / remove).unlink()
+    assert noise_estimate.main(["noise_estimate.py", str(tmp_path)]) == 1
+    assert " = " not in capsys.readouterr().out
+
+
+def test_main_fails_on_a_garbled_listing(tmp_path, capsys):
+    run_folder(tmp_path, listing=(CASES / "noise_devices_garbled.txt").read_text())
     assert noise_estimate.main(["noise_estimate.py", str(tmp_path)]) == 1
     assert " = " not in capsys.readouterr().out
 

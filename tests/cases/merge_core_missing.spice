@@ -1,4 +1,4 @@
-* core, extracted by Magic
+* merge_core_missing.spice  hand-written core in the form of Magic's extraction, one perimeter missing
 .subckt core a b g vdd vss
 Cw0 a vss 1.5e-15
 X0 a g b vss sky130_fd_pr__nfet_01v8 ad=2 pd=10 as=1 ps=5 w=4 l=0.5

@@ -12,8 +12,7 @@ import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 HERE = os.path.dirname(os.path.abspath(__file__))
-KIT_VERILOG = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                           "sky130A/libs.ref/sky130_fd_sc_hd/verilog")
+KIT_VERILOG = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 
 MODEL = os.path.join(ROOT, "model", "elacas_model.sv")
 
@@ -56,12 +55,19 @@ def parse_result(text, returncode=0):
 # Compile and run
 # -----------------------------------------------------------------------------
 
+def kit_verilog():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set; set it to the folder that holds sky130A")
+    return os.path.join(root, KIT_VERILOG)
+
+
 def run_bench(view, bench, design, work, extra=()):
     sources = [design, *extra, os.path.join(HERE, bench + ".sv")]
     defines = []
     if view == "gates":
-        sources = [os.path.join(KIT_VERILOG, "primitives.v"),
-                   os.path.join(KIT_VERILOG, "sky130_fd_sc_hd.v")] + sources
+        kit = kit_verilog()
+        sources = [os.path.join(kit, "primitives.v"), os.path.join(kit, "sky130_fd_sc_hd.v")] + sources
         defines = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
     for path in sources:
         if not os.path.isfile(path):
@@ -94,6 +100,10 @@ def main():
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             sys.exit(f"run_logic: {tool} is not on PATH")
+    try:
+        kit_verilog()
+    except BenchError as error:
+        sys.exit(f"run_logic: {error}")
     os.makedirs(args.work, exist_ok=True)
 
     total = 0

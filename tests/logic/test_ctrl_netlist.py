@@ -4,16 +4,18 @@
 # =============================================================================
 
 import os
+import subprocess
 import sys
+import tempfile
 import unittest
+from unittest import mock
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
 import ctrl_netlist  # noqa: E402
 
-KIT_SPICE = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                         "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+SCRIPT = os.path.join(ROOT, "scripts", "ctrl_netlist.py")
 
 # Port orders as the kit lists them, for the cells used below
 KIT = {
@@ -136,9 +138,25 @@ class CtrlNetlistTest(unittest.TestCase):
                 ctrl_netlist.convert(text, KIT)
 
     def test_kit_port_orders(self):
-        ports = ctrl_netlist.read_kit_ports(KIT_SPICE)
+        ports = ctrl_netlist.read_kit_ports(ctrl_netlist.kit_library())
         for cell, order in KIT.items():
             self.assertEqual(ports[cell], order)
+
+    def test_missing_pdk_root_is_refused(self):
+        environment = {name: value for name, value in os.environ.items() if name != "PDK_ROOT"}
+        with mock.patch.dict(os.environ, environment, clear=True):
+            with self.assertRaisesRegex(ctrl_netlist.NetlistError, "PDK_ROOT is not set"):
+                ctrl_netlist.kit_library()
+        with tempfile.TemporaryDirectory() as folder:
+            source = os.path.join(folder, "elacas_ctrl.v")
+            target = os.path.join(folder, "elacas_ctrl.spice")
+            with open(source, "w") as handle:
+                handle.write(netlist())
+            result = subprocess.run([sys.executable, SCRIPT, source, target], env=environment,
+                                    capture_output=True, text=True, timeout=60)
+            self.assertNotEqual(result.returncode, 0)
+            self.assertIn("PDK_ROOT is not set", result.stderr)
+            self.assertFalse(os.path.exists(target))
 
 
 if __name__ == "__main__":

@@ -77,6 +77,14 @@ class RunnerTest(unittest.TestCase):
             handle.write(text.replace(old, new))
         return path
 
+    def test_missing_pdk_root_fails(self):
+        environment = {name: value for name, value in os.environ.items() if name != "PDK_ROOT"}
+        result = subprocess.run([sys.executable, RUNNER, "--work", self.folder], env=environment,
+                                capture_output=True, text=True, timeout=600)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("PDK_ROOT is not set", result.stderr)
+        self.assertNotIn("failures =", result.stdout)
+
     def test_missing_netlist_fails(self):
         result = self.run_runner("--netlist", os.path.join(self.folder, "none.v"))
         self.assertNotEqual(result.returncode, 0)

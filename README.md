@@ -109,9 +109,13 @@ cross term that varies as cos(2 pi f 51 ns). Offset and slow noise reach the
 input with the weight 1/G, as VCMX reaches the residue, while white noise keeps
 the power of both samples. The switches, references and next-stage load count
 once in each phase. scripts/noise_estimate.py sums the per-device spectra that
-the noise bench writes. At one corner the operating point converged only by
-ngspice's transient fallback. The trim code is chosen at 27 C and 1.8 V with
-the corner's process, and held at the corner's own temperature and supply.
+the noise bench writes, and gives each block's share of the noise power. In
+`signoff sim signoff/elacas.toml noise --corner tt` (125 C, extracted core,
+744.9 uV in all), OTA1 gives 79.2% of the input-referred noise power, GMO 8.6%,
+GMF 4.6%, the bias 3.2% and OTA2 1.6%, and OTA1's input pair alone gives 56%.
+At one corner the operating point converged only by ngspice's transient
+fallback. The trim code is chosen at 27 C and 1.8 V with the corner's process,
+and held at the corner's own temperature and supply.
 
 ## 3 Ports
 
