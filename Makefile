@@ -13,6 +13,7 @@ include layout/layout.mk
 include flow/flow.mk
 include doc/plots.mk
 include model/model.mk
+include model/plan.mk
 
 # -----------------------------------------------------------------------------
 # Headline step at tt
