@@ -4,6 +4,7 @@
 # =============================================================================
 
 import argparse
+import itertools
 import math
 import re
 import sys
@@ -55,7 +56,7 @@ IMPLANT    = 125     # nsdm and psdm around diffusion and tap
 WELL       = 500     # n-well around p diffusion and n tap
 MAX_FINGER = 21000   # taller fingers are split, for taps within 15 um (LU.2)
 STRIP      = 260     # met1 width of a source/drain strip or a gate stub
-STRIP_TOP  = 80      # top of the source/drain strips, above the diffusion
+STRIP_TOP  = 80      # source/drain strips past the diffusion edge
 GATE_CUT   = 300     # bottom of the gate contact, above the diffusion
 STUB_FOOT  = 240     # bottom of the met1 gate stub
 POLY_TOP   = 550
@@ -74,6 +75,9 @@ SPINE      = 400     # met3 spine width
 SPINE_GAP  = 300
 WIDE_GAP   = 400     # met3 beside a spine wider than 3 um
 CHAN_GAP   = 1500    # spines to the device rows
+LOW_TRACK  = 250     # first source/drain track under a diffusion
+TAP_GAP    = 300     # diffusion to the tap under it (difftap.3)
+MET1_GAP   = 140     # met1 spacing (m1.2)
 
 WIDE       = {"vss": 4000, "vdd": 4000, "vout": 2000}   # spine widths
 WIDE_TRACK = {"vout": 1500}
@@ -82,6 +86,14 @@ SUPPLIES   = ["vss", "vdd"]
 
 # vout has its spine on the right, so that no track of x, v1 or v2 crosses it
 RIGHT = ["vout"]
+
+# Nets whose strips and tracks never meet: vout and the cascode sources of GMO
+# and GMF. Two nets interleaved on one diffusion always cross when both reach
+# tracks on the same side, so in the cascode's diffusion oo and fo rise to a
+# short track on the gate side, joined to their lower track by one strip.
+APART        = {"vout": ["oo", "fo"]}
+APART_GAP    = 2000    # between the met2 tracks of two such nets
+APART_WEIGHT = 10000   # one crossing of two such nets, against any other
 
 # Spines nearest the rows keep the tracks of x, v1 and v2 short. Each of them
 # sits between two static nets, because a coupling from one stage's input to
@@ -124,6 +136,10 @@ MODELS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p"}
 
 class LayoutError(Exception):
     pass
+
+
+def apart(net, other):
+    return other in APART.get(net, []) or net in APART.get(other, [])
 
 
 def nm(value_um):
@@ -346,6 +362,9 @@ class Row:
 
     def place(self, x_start):
         self.segments, self.sd_vias, self.gate_vias = [], {}, {}
+        self.regions = []                     # (x, net, diffusion height, segment)
+        self.beside = {}                      # x -> gate lengths beside the region
+        self.tie_strips = []                  # x of the supply's strips
         x = x_start
         for _, segments in self.groups:
             for segment in segments:
@@ -354,12 +373,16 @@ class Row:
             x += GROUP_GAP - SEG_GAP
         self.x0, self.x1 = x_start, x - GROUP_GAP
         self.height_diff = max(f["w"] for _, s in self.segments for f in s)
-        for x, segment in self.segments:
+        for number, (x, segment) in enumerate(self.segments):
             region = x
             for index in range(len(segment) + 1):
                 net = segment[index]["left"] if index < len(segment) else segment[-1]["right"]
                 if net != self.tie:
                     self.sd_vias.setdefault(net, []).append(region + SD // 2)
+                    self.regions.append((region + SD // 2, net, segment[0]["w"], number))
+                    self.beside[region + SD // 2] = [f["l"] for f in segment[max(index - 1, 0):index + 1]]
+                else:
+                    self.tie_strips.append(region + SD // 2)
                 if index < len(segment):
                     finger = segment[index]
                     centre = region + SD + finger["l"] // 2
@@ -367,30 +390,169 @@ class Row:
                         self.gate_vias.setdefault(finger["gate"], []).append(centre)
                     region += SD + finger["l"]
 
-    def stack(self):
-        # local y: diffusion top at 0, source and drain tracks over and below
-        # the diffusion, gate tracks above it, a tap rail at each edge
-        self.sd_tracks, top = {}, -250
-        for net in self.sd_vias:
+    def raise_partners(self):
+        # segment -> the APART partner that rises to the gate side in it
+        held = {}
+        for _, net, _, number in self.regions:
+            held.setdefault(number, set()).add(net)
+        raised = {}
+        for number, nets in held.items():
+            for key, partners in APART.items():
+                rising = [p for p in partners if key in nets and p in nets]
+                if len(rising) > 1:
+                    raise LayoutError(f"{key} shares one diffusion with {' and '.join(rising)}")
+                if rising:
+                    raised[number] = rising[0]
+                    for x, net, _, segment in self.regions:
+                        if segment == number and net == rising[0] and not self.fits(x):
+                            raise LayoutError(f"{net} at x = {x} nm: gates too short for a strip between their stubs")
+        return raised
+
+    def fits(self, x):
+        # a strip can pass between the gate stubs beside it
+        return all(SD // 2 + length // 2 - STRIP >= MET1_GAP for length in self.beside[x])
+
+    def span(self, net, vias, spines=()):
+        x0, x1 = min(vias) - 300, max(vias) + 300
+        for side in spines:
+            if net in side:
+                x0, x1 = min(x0, side[net][0]), max(x1, side[net][1])
+                break
+        return x0, x1
+
+    def stack(self, left, right):
+        # Any strip of a risen net may join its lower and upper tracks. The
+        # one that leaves the fewest crossings is kept.
+        raised = self.raise_partners()
+        nets = sorted(set(raised.values()))
+        choices = [[x for x, net, _, _ in self.regions if net == risen and self.fits(x)] for risen in nets]
+        best = None
+        for joins in itertools.product(*choices):
+            self.arrange(left, right, raised, dict(zip(nets, joins)))
+            score = sum(APART_WEIGHT if apart(net, track) else 1 for _, net, track, _ in self.crossings())
+            if best is None or score < best[0]:
+                best = (score, joins)
+        self.arrange(left, right, raised, dict(zip(nets, best[1])))
+
+        crossed = [c for c in self.crossings() if apart(c[1], c[2])]
+        if crossed:
+            kind, net, track, x = crossed[0]
+            raise LayoutError(f"a {kind} of {net} at x = {x} nm crosses the track of {track}")
+
+    def arrange(self, left, right, raised, joins):
+        # Local y: diffusion top at 0. Risen source/drain tracks, then gate
+        # tracks, sit above the diffusion, the other source/drain tracks
+        # under every diffusion that they pass, so that a strip runs from
+        # its diffusion to its own track and crosses only tracks between.
+        lower, upper, self.sides = {}, {}, {}
+        for x, net, _, number in self.regions:
+            side = "join" if joins.get(net) == x else "up" if raised.get(number) == net else "down"
+            self.sides[x] = side
+            if side != "up":
+                lower.setdefault(net, []).append(x)
+            if side != "down":
+                upper.setdefault(net, []).append(x)
+        self.lower_vias = lower
+        self.spans = {net: self.span(net, vias, (left, right)) for net, vias in lower.items()}
+        self.up_spans = {net: self.span(net, vias) for net, vias in upper.items()}
+        self.gate_spans = {net: self.span(net, vias, (left, right)) for net, vias in self.gate_vias.items()}
+
+        # gate side, each track as low as the tracks beside it allow
+        self.up_tracks, self.gate_tracks, placed = {}, {}, []
+        for table, spans in ((self.up_tracks, self.up_spans), (self.gate_tracks, self.gate_spans)):
+            for net, (x0, x1) in spans.items():
+                bottom = GATE_TRACK
+                for u0, u1, high in placed:
+                    if u0 < x1 + TRACK_GAP and x0 < u1 + TRACK_GAP:
+                        bottom = max(bottom, high + TRACK_GAP)
+                height = WIDE_TRACK.get(net, TRACK) if table is self.up_tracks else TRACK
+                table[net] = (bottom, bottom + height)
+                placed.append((x0, x1, bottom + height))
+        gate_top = max([POLY_TOP] + [high for _, _, high in placed])
+
+        # diffusion side, under every diffusion that a track passes
+        self.sd_tracks, placed = {}, []
+        for net in self.track_order(list(lower)):
+            x0, x1 = self.spans[net]
+            top = -max(s[0]["w"] for x, s in self.segments
+                       if x < x1 and x0 < x + SD + sum(f["l"] + SD for f in s)) - LOW_TRACK
+            for other, u0, u1, low in placed:
+                gap = APART_GAP if apart(net, other) else TRACK_GAP
+                if u0 < x1 + gap and x0 < u1 + gap:
+                    top = min(top, low - gap)
             height = WIDE_TRACK.get(net, TRACK)
             self.sd_tracks[net] = (top - height, top)
-            top -= height + TRACK_GAP
-        self.zone_bottom = min(-self.height_diff - 100, top + TRACK_GAP)
-        self.gate_tracks, bottom = {}, GATE_TRACK
-        for net in self.gate_vias:
-            self.gate_tracks[net] = (bottom, bottom + TRACK)
-            bottom += TRACK + TRACK_GAP
-        gate_top = max(POLY_TOP, bottom - TRACK_GAP)
+            placed.append((net, x0, x1, top - height))
+
+        # A tap under the diffusions keeps them within 15 um of a tap (LU.2)
+        # while the tracks take the room down to the rail.
+        self.under_tap = (-self.height_diff - TAP_GAP - TAP, -self.height_diff - TAP_GAP)
+        self.zone_bottom = min([self.under_tap[0]] + [low for low, _ in self.sd_tracks.values()])
         self.rail_low = (self.zone_bottom - RAIL_GAP - RAIL, self.zone_bottom - RAIL_GAP)
         self.rail_high = (gate_top + RAIL_GAP, gate_top + RAIL_GAP + RAIL)
         self.bottom = self.rail_low[0] - (WELL if self.kind == "p" else 0)
         self.top = self.rail_high[1] + (WELL if self.kind == "p" else 0)
+
+    def track_order(self, nets):
+        # Order from the diffusion down with the fewest crossings, since a
+        # strip crosses every track above its own that passes over it. A
+        # crossing of two APART nets outweighs all the others together.
+        if len(nets) > 14:
+            raise LayoutError(f"{len(nets)} source/drain tracks in one row, at most 14 can be ordered")
+        cost = [[0] * len(nets) for _ in nets]
+        for a, above in enumerate(nets):
+            x0, x1 = self.spans[above]
+            for b, below in enumerate(nets):
+                if a != b:
+                    count = sum(1 for x in self.lower_vias[below] if x0 < x + STRIP // 2 and x - STRIP // 2 < x1)
+                    cost[a][b] = count * (APART_WEIGHT if apart(above, below) else 1)
+
+        best = {0: (0, ())}
+        for mask in range(1 << len(nets)):
+            if mask not in best:
+                continue
+            total, order = best[mask]
+            for b in range(len(nets)):
+                if not mask >> b & 1:
+                    candidate = (total + sum(cost[a][b] for a in order), order + (b,))
+                    if mask | 1 << b not in best or candidate < best[mask | 1 << b]:
+                        best[mask | 1 << b] = candidate
+        return [nets[b] for b in best[(1 << len(nets)) - 1][1]]
+
+    def strips(self):
+        # (x, net, low, high) of every source/drain strip off the supply, local y
+        for x, net, width, _ in self.regions:
+            side = self.sides[x]
+            low = -width - STRIP_TOP if side == "up" else self.sd_tracks[net][0]
+            high = STRIP_TOP if side == "down" else self.up_tracks[net][1]
+            yield x, net, low, high
+
+    def stubs(self):
+        # (x, net, low, high) of every gate stub off the supply, local y
+        for net, vias in self.gate_vias.items():
+            for x in vias:
+                yield x, net, STUB_FOOT, self.gate_tracks[net][1]
+
+    def crossings(self):
+        # (strip or stub, its net, net of the track crossed, x)
+        tracks = [(net, spans[net], low, high)
+                  for table, spans in ((self.sd_tracks, self.spans), (self.up_tracks, self.up_spans),
+                                       (self.gate_tracks, self.gate_spans))
+                  for net, (low, high) in table.items()]
+        found = []
+        for kind, shapes in (("strip", self.strips()), ("stub", self.stubs())):
+            for x, net, low, high in shapes:
+                for track, (x0, x1), t0, t1 in tracks:
+                    if track != net and x0 < x + STRIP // 2 and x - STRIP // 2 < x1 and t0 < high and low < t1:
+                        found.append((kind, net, track, x))
+        return found
 
     def draw(self, canvas, y0):
         self.y0 = y0 - self.bottom
         dy = self.y0
         implant_diff = "nsdm" if self.kind == "n" else "psdm"
         implant_tap = "psdm" if self.kind == "n" else "nsdm"
+        strips = {x: (net, low, high) for x, net, low, high in self.strips()}
         gates = []
 
         for x, segment in self.segments:
@@ -399,8 +561,7 @@ class Row:
             canvas.box("diff", x, dy - width, x + length, dy)
             region = x
             for index in range(len(segment) + 1):
-                net = segment[index]["left"] if index < len(segment) else segment[-1]["right"]
-                self.draw_region(canvas, region, width, net)
+                self.draw_region(canvas, region, width, strips.get(region + SD // 2))
                 if index < len(segment):
                     finger = segment[index]
                     self.draw_gate(canvas, region + SD, finger)
@@ -420,21 +581,38 @@ class Row:
             canvas.box("li", self.x0 + 40, centre - 165, self.x1 - 40, centre + 165)
             canvas.cuts("mcon", CUT, MCON_STEP, self.x0 + 40, centre - 165, self.x1 - 40, centre + 165)
 
+        # tap under the diffusions, tied where the supply's strips cross it
+        low, high = self.under_tap
+        canvas.box("tap", self.x0, dy + low, self.x1, dy + high)
+        canvas.box(implant_tap, self.x0 - IMPLANT, dy + low - IMPLANT, self.x1 + IMPLANT, dy + high + IMPLANT)
+        centre = dy + (low + high) // 2
+        canvas.cuts("licon", CUT, LICON_STEP, self.x0 + 120, dy + low, self.x1 - 120, dy + high)
+        canvas.box("li", self.x0 + 40, centre - 165, self.x1 - 40, centre + 165)
+        for x in self.tie_strips:
+            canvas.box("mcon", x - CUT // 2, centre - CUT // 2, x + CUT // 2, centre + CUT // 2)
+
         if self.kind == "p":
             canvas.box("nwell", self.x0 - WELL, dy + self.bottom, self.x1 + WELL, dy + self.top)
 
-    def draw_region(self, canvas, x, width, net):
+    def draw_region(self, canvas, x, width, strip):
         dy = self.y0
         centre = x + SD // 2
         canvas.cuts("licon", CUT, LICON_STEP, centre - CUT // 2, dy - width + 60, centre + CUT // 2, dy - 60)
         li_bottom, li_top = dy - width - 20, dy + 20
         canvas.box("li", centre - CUT // 2, li_bottom, centre + CUT // 2, li_top)
         canvas.cuts("mcon", CUT, MCON_STEP, centre - CUT // 2, li_bottom, centre + CUT // 2, li_top)
-        bottom = dy + (self.rail_low[1] - 100 if net == self.tie else self.zone_bottom)
-        canvas.box("met1", centre - STRIP // 2, bottom, centre + STRIP // 2, dy + STRIP_TOP)
-        if net != self.tie:
-            low, high = self.sd_tracks[net]
-            canvas.cuts("via1", VIA1, VIA1_STEP, centre - VIA1 // 2, dy + low + 55, centre + VIA1 // 2, dy + high - 55)
+
+        # the supply runs into its rail, every other strip ends at its track
+        if strip is None:
+            canvas.box("met1", centre - STRIP // 2, dy + self.rail_low[1] - 100, centre + STRIP // 2, dy + STRIP_TOP)
+            return
+        net, low, high = strip
+        canvas.box("met1", centre - STRIP // 2, dy + low, centre + STRIP // 2, dy + high)
+        side = self.sides[centre]
+        for table, used in ((self.sd_tracks, side != "up"), (self.up_tracks, side != "down")):
+            if used:
+                t0, t1 = table[net]
+                canvas.cuts("via1", VIA1, VIA1_STEP, centre - VIA1 // 2, dy + t0 + 55, centre + VIA1 // 2, dy + t1 - 55)
 
     def draw_gate(self, canvas, x, finger):
         dy = self.y0
@@ -456,10 +634,11 @@ class Row:
         canvas.box("met1", centre - STRIP // 2, dy + STUB_FOOT, centre + STRIP // 2, dy + top)
 
     def tracks(self):
-        for net, (low, high) in self.sd_tracks.items():
-            yield net, self.sd_vias[net], low + self.y0, high + self.y0
-        for net, (low, high) in self.gate_tracks.items():
-            yield net, self.gate_vias[net], low + self.y0, high + self.y0
+        # (net, x0, x1, low, high, whether it reaches the net's spine)
+        for table, spans, spined in ((self.sd_tracks, self.spans, True), (self.up_tracks, self.up_spans, False),
+                                     (self.gate_tracks, self.gate_spans, True)):
+            for net, (low, high) in table.items():
+                yield net, *spans[net], low + self.y0, high + self.y0, spined
 
     def rails(self):
         for low, high in (self.rail_low, self.rail_high):
@@ -533,8 +712,9 @@ def build(netlist, cell, gds):
 
     for row in rows:
         row.place(core_left)
-        row.stack()
     right = place_spines([n for n in RIGHT + SUPPLIES if n in spined], max(row.x1 for row in rows) + CHAN_GAP)
+    for row in rows:
+        row.stack(left, right)
 
     y = 0
     for below, row in zip([None] + rows, rows):
@@ -547,11 +727,9 @@ def build(netlist, cell, gds):
     # tracks and rails onto their spines
     reach = {}
     for row in rows:
-        for net, vias, low, high in row.tracks():
-            x0, x1 = min(vias) - 300, max(vias) + 300
+        for net, x0, x1, low, high, spined in row.tracks():
             spine = left.get(net) or right.get(net)
-            if spine:
-                x0, x1 = min(x0, spine[0]), max(x1, spine[1])
+            if spine and spined:
                 canvas.cuts("via2", VIA2, VIA2_STEP, spine[0] + 100, low + 100, spine[1] - 100, high - 100)
                 reach.setdefault(net, []).extend([low, high])
             canvas.box("met2", x0, low, x1, high)
@@ -564,10 +742,12 @@ def build(netlist, cell, gds):
             reach.setdefault(net, []).extend([low, high])
 
     # spines, each port labelled at the top of one spine
+    spines = []
     for side in (left, right):
         for net, (s0, s1) in side.items():
             low, high = min(reach.get(net, [0])) - 300, max(reach.get(net, [0])) + 300
             canvas.box("met3", s0, low, s1, high)
+            spines.append((net, s0, low, s1, high))
             if net in ports and (side is left or net not in left):
                 canvas.box("m3pin", s0, high - 500, s1, high)
                 canvas.text("m3txt", net, (s0 + s1) // 2, high - 250)
@@ -575,7 +755,64 @@ def build(netlist, cell, gds):
     gds.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(gds))
     bbox = top.bbox()
-    return rows, bbox.width() * layout.dbu, bbox.height() * layout.dbu
+    return rows, spines, bbox.width() * layout.dbu, bbox.height() * layout.dbu
+
+
+# -----------------------------------------------------------------------------
+# Extracted coupling
+# -----------------------------------------------------------------------------
+
+SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+def farads(text, where):
+    match = re.fullmatch(r"(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?([munpfaMUNPFA]?)", text)
+    if not match:
+        raise LayoutError(f"{where}: cannot read the capacitance {text!r}")
+    return float(match.group(1) + (match.group(2) or "")) * SCALE[match.group(3).lower()]
+
+
+def coupling(path, cell, first, second):
+    """Sum of the capacitors between two nets of a subcircuit, in F."""
+    if first == second:
+        raise LayoutError(f"coupling of {first} to itself")
+    try:
+        raw = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise LayoutError(f"{path}: {error.strerror}") from None
+    lines = []
+    for number, line in enumerate(raw, start=1):
+        if line.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append((number, line))
+
+    nets, total, inside, closed = set(), 0.0, False, False
+    for number, line in lines:
+        words = line.split()
+        head = words[0].lower()
+        where = f"{path}, line {number}"
+        if head == ".subckt" and len(words) > 1 and words[1] == cell:
+            nets.update(w for w in words[2:] if "=" not in w)
+            inside = True
+        elif head == ".ends" and inside:
+            inside, closed = False, True
+        elif inside and head[0] == "c":
+            if len(words) != 4:
+                raise LayoutError(f"{where}: a capacitor needs two nets and a value")
+            nets.update(words[1:3])
+            value = farads(words[3], where)
+            if {words[1], words[2]} == {first, second}:
+                total += value
+        elif inside:
+            nodes = [w for w in words[1:] if "=" not in w]
+            nets.update(nodes[:-1])
+    if not closed:
+        raise LayoutError(f"{path}: no complete subcircuit {cell}")
+    for net in (first, second):
+        if net not in nets:
+            raise LayoutError(f"{path}: {cell} has no net {net}")
+    return total
 
 
 def main():
@@ -585,7 +822,7 @@ def main():
     parser.add_argument("--cell", default="elacas_core")
     args = parser.parse_args()
     try:
-        rows, width, height = build(args.netlist, args.cell, args.gds)
+        rows, _, width, height = build(args.netlist, args.cell, args.gds)
     except (LayoutError, OSError) as error:
         sys.exit(f"elacas_core.py: {error}")
     extra = sorted({f["device"] for row in rows for name, segments in row.groups if name == "extra"
