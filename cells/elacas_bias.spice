@@ -35,8 +35,9 @@ XRVBC   vbcs   vss    vss  sky130_fd_pr__res_high_po w=0.35 l=6.7               
 * standing current into the output
 * At a 1.3 V output and 1.7 V the PMOS output devices of GMO and GMF deliver
 * up to 60 uA less than their cascodes sink, which steered OTA3's code-0 tail
-* fully at ss_cold. This current takes the middle of that share.
-XMPO    iout   pd     vdd    vdd  sky130_fd_pr__pfet_01v8 W=28     L=1     nf=4  ad=8.12    as=8.12    pd=58.32   ps=58.32   $ 35 uA
+* fully at ss_cold. This current takes a little more than the middle of that
+* share, because the mismatch samples that fail ask for more source current.
+XMPO    iout   pd     vdd    vdd  sky130_fd_pr__pfet_01v8 W=36     L=1     nf=4  ad=10.44   as=10.44   pd=74.32   ps=74.32   $ 45 uA
 
 * decoupling
 XCN  vbn vss sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ 1 pF, holds vbn against tail kicks

@@ -13,8 +13,8 @@
 * -----------------------------------------------------------------------------
 XM1A    o1d    x      o1t    vss  sky130_fd_pr__nfet_01v8 W=12     L=3     nf=2  ad=3.48    as=3.48    pd=25.16   ps=25.16   $ X on the diode side: no Miller on X
 XM1B    v1     vcmx   o1t    vss  sky130_fd_pr__nfet_01v8 W=12     L=3     nf=2  ad=3.48    as=3.48    pd=25.16   ps=25.16   $ L = 3 for a stage gain near 160
-XM1C    o1d    o1d    vdd    vdd  sky130_fd_pr__pfet_01v8 W=16     L=1     nf=1  ad=4.64    as=4.64    pd=32.58   ps=32.58   $ mirror pole above 300 MHz
-XM1D    v1     o1d    vdd    vdd  sky130_fd_pr__pfet_01v8 W=16     L=1     nf=1  ad=4.64    as=4.64    pd=32.58   ps=32.58  
+XM1C    o1d    o1d    vdd    vdd  sky130_fd_pr__pfet_01v8 W=8      L=1     nf=1  ad=2.32    as=2.32    pd=16.58   ps=16.58   $ dense for a fast mirror: x reaches v1 through it
+XM1D    v1     o1d    vdd    vdd  sky130_fd_pr__pfet_01v8 W=8      L=1     nf=1  ad=2.32    as=2.32    pd=16.58   ps=16.58  
 XM1T    o1t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=94.5   L=1     nf=8  ad=27.4    as=27.4    pd=193.64  ps=193.64 $ 21 uA at 0.22 uA/um, like every tail, for a Vdsat near 55 mV
 
 * -----------------------------------------------------------------------------
@@ -22,8 +22,8 @@ XM1T    o1t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=94.5   L=1     nf=8 
 * -----------------------------------------------------------------------------
 XM2A    o2d    v1     o2t    vss  sky130_fd_pr__nfet_01v8 W=12     L=3     nf=2  ad=3.48    as=3.48    pd=25.16   ps=25.16   $ same circuit as OTA1
 XM2B    v2     vb     o2t    vss  sky130_fd_pr__nfet_01v8 W=12     L=3     nf=2  ad=3.48    as=3.48    pd=25.16   ps=25.16  
-XM2C    o2d    o2d    vdd    vdd  sky130_fd_pr__pfet_01v8 W=16     L=1     nf=1  ad=4.64    as=4.64    pd=32.58   ps=32.58  
-XM2D    v2     o2d    vdd    vdd  sky130_fd_pr__pfet_01v8 W=16     L=1     nf=1  ad=4.64    as=4.64    pd=32.58   ps=32.58  
+XM2C    o2d    o2d    vdd    vdd  sky130_fd_pr__pfet_01v8 W=8      L=1     nf=1  ad=2.32    as=2.32    pd=16.58   ps=16.58  
+XM2D    v2     o2d    vdd    vdd  sky130_fd_pr__pfet_01v8 W=8      L=1     nf=1  ad=2.32    as=2.32    pd=16.58   ps=16.58  
 XM2T    o2t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=94.5   L=1     nf=8  ad=27.4    as=27.4    pd=193.64  ps=193.64
 
 * -----------------------------------------------------------------------------
@@ -34,10 +34,12 @@ XM3B    vout   v2     o3t    vss  sky130_fd_pr__nfet_01v8 W=9.6    L=0.5   nf=2 
 XM3C    o3d    o3d    vdd    vdd  sky130_fd_pr__pfet_01v8 W=51.2   L=0.5   nf=3  ad=14.85   as=14.85   pd=104.14  ps=104.14 
 XM3D    vout   o3d    vdd    vdd  sky130_fd_pr__pfet_01v8 W=51.2   L=0.5   nf=3  ad=14.85   as=14.85   pd=104.14  ps=104.14 
 
-* tail, I3 = (0.6 + 0.1 code) I3nom in 6.6 uA units. The code-0 tail must
+* tail, I3 = (0.7 + 0.1 code) I3nom in 6.6 uA units. The code-0 tail must
 * source the GMO and GMF mirror error at a 1.3 V output plus three sigma of
-* their offset currents, or OTA3 steers fully and the DC gain collapses.
-XM3T0   o3t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=29.85  L=1     nf=2  ad=8.66    as=8.66    pd=60.3    ps=60.3   $ base, 0.6 of I3nom
+* the offset currents of GMO, GMF and OTA1 times gmo, or OTA3 steers fully
+* and the DC gain collapses. Fourteen base units hold every mismatch sample
+* at ss_cold, where twelve left one of thirty at 77 dB.
+XM3T0   o3t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=29.85  L=1     nf=2  ad=8.66    as=8.66    pd=60.3    ps=60.3   $ base, 0.7 of I3nom
 XM3T1   o3t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=29.85  L=1     nf=2  ad=8.66    as=8.66    pd=60.3    ps=60.3  
 XM3T2   o3t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=29.85  L=1     nf=2  ad=8.66    as=8.66    pd=60.3    ps=60.3  
 XM3T3   o3t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=29.85  L=1     nf=2  ad=8.66    as=8.66    pd=60.3    ps=60.3  
@@ -49,6 +51,8 @@ XM3T8   o3t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=29.85  L=1     nf=2 
 XM3T9   o3t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=29.85  L=1     nf=2  ad=8.66    as=8.66    pd=60.3    ps=60.3  
 XM3T10  o3t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=29.85  L=1     nf=2  ad=8.66    as=8.66    pd=60.3    ps=60.3  
 XM3T11  o3t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=29.85  L=1     nf=2  ad=8.66    as=8.66    pd=60.3    ps=60.3  
+XM3T12  o3t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=29.85  L=1     nf=2  ad=8.66    as=8.66    pd=60.3    ps=60.3  
+XM3T13  o3t    vbn    vss    vss  sky130_fd_pr__nfet_01v8 W=29.85  L=1     nf=2  ad=8.66    as=8.66    pd=60.3    ps=60.3  
 XM3B00  o3t    g3b0   vss    vss  sky130_fd_pr__nfet_01v8 W=29.85  L=1     nf=2  ad=8.66    as=8.66    pd=60.3    ps=60.3   $ bit 0
 XM3B01  o3t    g3b0   vss    vss  sky130_fd_pr__nfet_01v8 W=29.85  L=1     nf=2  ad=8.66    as=8.66    pd=60.3    ps=60.3  
 XM3B10  o3t    g3b1   vss    vss  sky130_fd_pr__nfet_01v8 W=29.85  L=1     nf=2  ad=8.66    as=8.66    pd=60.3    ps=60.3   $ bit 1
