@@ -76,11 +76,9 @@ Vsh4  vout4 vsh4 0.50
 Ldc4  vsh4 xn4 1e9
 Vinj4 xin4 xn4 dc 0 ac 1
 
-* output at 1.37 V, the top residue with S_fb's common offset. The stage
-* bench's offset_mv was at most 62.6 mV, at ff_cold, over the five corners
-* (signoff sim of the stage bench at each corner, on the schematic that
-* shifted vb, vb3 and vbc with poly resistors), so the level is set 70 mV
-* above the range end.
+* output at 1.37 V, 70 mV above the range end. The level was set for S_fb's
+* common offset of up to 62.6 mV at ff_cold before its dummy took that charge
+* back. The row holds it, so the top residue keeps a margin.
 Iref5 vdd iref5 {10u*iref_scale}
 xamp5 xin5 vcmx vout5 iref5 tr0 tr1 tr2 tr0_b tr1_b tr2_b vdd 0 elacas_amp
 XCS15 xn5 cb sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1

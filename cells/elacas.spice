@@ -23,6 +23,11 @@ xsrm  vrefm cb s_rm s_rm_b vdd vss elacas_switch
 xsrn  vrefn cb s_rn s_rn_b vdd vss elacas_tg
 xsfb  vout  x  s_fb s_fb_b vdd vss elacas_switch
 
+* S_fb dummy
+* Drain and source both sit on x, and the gate turns on as S_fb opens, so its
+* channel takes back from x the charge that S_fb leaves there.
+XMDUMMY x s_fb_b x vss sky130_fd_pr__nfet_01v8 W=18 L=0.15 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ S_fb's width, as its gate is not boosted
+
 * capacitors, two 0.5 pF units for Cs and one for Cf
 XCS1 x cb   sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
 XCS2 x cb   sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1

@@ -304,3 +304,84 @@ extractions were tried, each at all five corners with the model bench:
 
 The third extraction is kept, and the model_agreement row stays on the pending
 list with its figures.
+
+20. Output offset from the charge of S_fb
+=========================================
+
+Item 4 left the charge that S_fb injects on x as a common offset, which the
+residue rows remove as their mean. The residue bench read +43.7 mV at tt and
++31.6 to +61.4 mV over the five corners, highest at ff_cold. In the stage S_fb
+leaves 21 fC on x at tt and 28 fC at ff_cold (a copy of the residue bench with
+a probe in series with S_fb, not committed). The switch bench reads 16 to 17 fC
+with an ideal source on the switch's other side, where vout in the stage dips
+by 60 to 70 mV as the switch opens. These figures, and every other one up to
+the last paragraph, come from the extracted core with the mirrors of OTA1 and
+OTA2 at W = 16 um.
+
+An NMOS dummy now sits on x with its drain and source tied together and its
+gate on s_fb_b. It turns on at the edge that opens S_fb, and its channel takes
+the charge back from x. Its gate is not boosted, so it needs the full width of
+S_fb rather than half of it. The dummies below were tried in a copy of the
+residue bench that judges the first two conversions only (not committed).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Dummy on x
+     - tt (mV)
+     - ss_cold (mV)
+     - ss_hot (mV)
+     - ff_cold (mV)
+     - ff_hot (mV)
+   * - none
+     - 44.1
+     - 39.2
+     - 32.6
+     - 61.2
+     - 39.4
+   * - PMOS, W = 18 um, gate on s_fb_b
+     - 30.0
+     - 27.2
+     - 19.3
+     - 43.3
+     - 17.4
+   * - NMOS, W = 9 um, gate on s_fb_b
+     - 22.5
+     - 21.8
+     - 16.2
+     - 31.2
+     - 16.4
+   * - NMOS, W = 18 um, gate on s_fb_b
+     - 1.4
+     - 6.5
+     - -0.2
+     - 3.0
+     - -6.2
+
+The NMOS of 18 um was kept. The residue bench then read +1.2 mV at tt, +4.8
+mV at ss_cold, -1.4 mV at ss_hot, +2.7 mV at ff_cold and -9.0 mV at ff_hot
+(``signoff sim`` of the residue bench at each corner). The stage and powerup
+benches at tt read +0.9 and +0.7 mV, against +43.6 and +43.4 mV before. The
+dummy adds 44 fF to x while it is on and 26 fF while it is off (an AC run of
+the device alone at tt, not committed).
+
+Two other figures moved with the offset, not with the dummy. A copy without
+the dummy, in which an ideal current pulse into x cancels about the same charge
+(outside the product), showed the same changes.
+
+* The function row went from 0.37 to 0.45% at tt, 0.56 to 0.95% at ss_cold,
+  0.58 to 0.64% at ss_hot, 0.53 to 0.43% at ff_cold and 1.17 to 1.34% at
+  ff_hot. The conversions after the out-of-range inputs of item 14 set these
+  figures. The ideal pulse read 1.01% at ss_cold and 1.30% at ff_hot.
+* The headline step now ends at 1.30 V instead of about 1.34 V. At tt the noisy
+  production procedure then picks code 2 in 0.1% of its trials, and code 2
+  settles in 50.7 ns, so the settling row at tt reads 50.7 ns against 42.4 ns
+  before (trim bench at tt). With the dummy held off the code set stayed at 3
+  to 6, and with the ideal pulse it reached code 2 (49.3 ns). Code 4 settles in
+  39.54 ns against 39.45 ns.
+
+The residue bench was run again at each corner on the re-sized core, whose
+mirrors of OTA1 and OTA2 are drawn at W = 8 um, with and without the dummy.
+The offset reads +1.6 mV at tt, +5.5 mV at ss_cold, -1.1 mV at ss_hot, +2.0 mV
+at ff_cold and -9.4 mV at ff_hot, against +44.3, +38.2, +31.7, +61.0 and +36.3
+mV without it.
