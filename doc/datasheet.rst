@@ -58,7 +58,8 @@ are simulated from their schematics with estimated wire loads.
      - switch enables, decision register and trim buffers (SystemVerilog,
        synthesised to sky130_fd_sc_hd)
    * - elacas_amp, elacas
-     - the amplifier with its bias and loads, and the whole stage
+     - the amplifier with its bias and loads, and the whole stage with the
+       dummy on x that takes back S_fb's charge
 
 2. Ports
 ========
@@ -1046,7 +1047,7 @@ the device sizes from cells/elacas_core.spice. Every input pair is drawn in
 common centroid (ABBA) with a dummy finger at each end, and OTA3's base tail
 units and the units of each trim bit are interleaved in one array with a
 common centroid. Taps lie within 15 um of every diffusion. The core measures
-204 x 182 um and passes both DRC decks, LVS and extraction in its own
+210 x 204 um and passes both DRC decks, LVS and extraction in its own
 configuration, signoff/elacas_core.toml.
 
 .. image:: elacas_core.png

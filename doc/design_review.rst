@@ -307,3 +307,128 @@ cells as input. The findings are the rows below, in the same form.
 Two faults were found on the way and are fixed. The tail line vbn took 2.5 us
 to charge at power-up at ss_cold (failures, item 15), and Magic's one device a
 finger made the extracted core too large to simulate in parallel (item 17).
+
+4. Cases from the review of the built stage
+===========================================
+
+The built stage was reviewed with its core drawn and extracted, the model,
+the logic's flow and the datasheet in place. The table lists each case with
+the change that answers it, the run or row that covers it, and its state
+after the sign-off run named in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 27 20 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - D1
+     - The low zero sits on the output pole GL/CL, and GL moves with the
+       output level, temperature and supply, so the code held from 27 C
+       leaves a slow tail at the hot corners
+     - high
+     - The integrator placement was derived, sized and taken to transistors
+       in three steps and two variants (frequency plan, sections 1 and 2;
+       failures, item 21). None met the settling, phase margin and DC gain
+       rows together within the supply row, so the core keeps the doublet
+       placement with faster mirrors in OTA1 and OTA2
+     - ``make plan`` (frequency plan, section 3) and the trim bench at every
+       corner
+     - open, settling on the pending list
+   * - D2
+     - The settling row holds only the code that the procedure picks
+       without noise
+     - high
+     - The trim bench settles every code that the procedure picks in 1000
+       seeded noisy trials and prints the set (code_set_low, code_set_high,
+       settle_ns_cN) and the reading margin against the reading's noise
+     - trim bench, rows settling and settling_stretch; trim_noise_choice on
+       the pending list
+     - done in the bench; the readings of neighbouring codes lie 2.1 to
+       3.2 times their noise apart, so the procedure does not yet decide
+   * - D3
+     - An output offset of 32 to 61 mV, mostly S_fb's charge, which the
+       residue rows remove unstated
+     - high
+     - an NMOS dummy on x turned on as S_fb opens (failures, item 20); the
+       README and datasheet state that the residue rows remove the mean
+     - residue, stage and powerup benches print offset_mv; own row
+       output_offset, within 25 mV
+     - met
+   * - D4
+     - Gain error of 0.223% at ff_hot, with oo and fo coupled 13.1 and 8.9
+       fF straight to vout in the drawing
+     - high
+     - every source and drain strip ends at its own track and vout's track
+       keeps away from oo and fo (11.8 and 7.7 fF). The gain error did not
+       move, and with both capacitors deleted from the old extraction it
+       read the same, so the coupling is not its cause (failures, item 16)
+     - layout test (extracted coupling printed and bounded at 0.1 fF per um
+       of cascode width); gainerr row on the extracted core
+     - open, gain_error on the pending list
+   * - D5
+     - Dummies on separate islands and the PMOS mirrors of GMO and GMF side
+       by side
+     - high
+     - not built yet; the drawing for matching and current follows
+     - none yet
+     - open
+   * - D6
+     - 760 and 420 uA tails in 0.4 um tracks with single vias
+     - medium
+     - not built yet
+     - none yet
+     - open
+   * - D7
+     - The trim switches' gates on 133 to 139 um of metal 2, an antenna
+       ratio near 650
+     - medium
+     - not built yet
+     - none yet
+     - open
+   * - D8
+     - The model is partly fitted (CL, C2, CF and the output-current curve)
+     - high
+     - not built yet; the model's measurement follows
+     - model bench, model_agreement
+     - open
+   * - D9
+     - No fault in CI moves a model figure
+     - medium
+     - not built yet
+     - none yet
+     - open
+   * - D10
+     - The offset bench runs from bare DC sources with an inductor into x
+     - medium
+     - the offset bench runs in the stage environment and supply of the
+       other benches, with real clocks, and reads the offset held on x in
+       phase 1 and the gain from two settled residues
+     - row offset_sigma (30 samples)
+     - done
+   * - D11
+     - The noise estimate is about one LSB, with no contributors named
+     - medium
+     - the noise bench prints each block's share, and the README and
+       datasheet give the largest
+     - noise bench, stretch row noise_stretch
+     - done; the stretch row is missed
+   * - D12
+     - The ramp gives no code density, DNL or INL
+     - medium
+     - not built yet; the long record on the model follows
+     - none yet
+     - open
+   * - D13
+     - A fixed kit path when PDK_ROOT is unset, scratch in a machine folder,
+       and three files worded beyond what they are
+     - low
+     - the netlister and the logic tests fail without PDK_ROOT, scratch goes
+       under build/, and the test cases, the logic fault and the logic's
+       hottest timed corner (100 C) are worded to what they are
+     - unit tests
+     - done

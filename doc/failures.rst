@@ -166,8 +166,19 @@ supply. These attempts were made, each with
   not kept.
 * The same mirrors at W = 6 um, L = 1.5 um. One sample at 82.2 dB, and the step
   at tt took 44 to 47 ns. Not kept.
+* With OTA1's and OTA2's mirrors later drawn at W = 8 um, L = 1 um for speed
+  (item 21), one sample again fell to 76.7 dB at 1.3 V. A standing current of
+  45 uA alone lifted it to 78.2 dB, and 25 uA left seven samples under 84 dB,
+  so the failing samples ask for more source current than OTA3's code-0 tail
+  holds.
+* Fourteen base units in OTA3's tail instead of twelve, so that I3 = (0.7 +
+  0.1 code) I3nom, with the standing current at 45 uA. Every sample at 92.2 dB
+  or more (kept). The supply current at tt and code 7 rose from 1.380 to
+  1.391 mA on the schematic cells, and on the trim bench's step deck with the
+  schematic cells the production codes moved from 2, 4 and 6 to 1, 4 and 5 at
+  ss, tt and ff.
 
-The row dc_gain_mismatch_ss_cold stays on the pending list.
+The row dc_gain_mismatch_ss_cold is met.
 
 13. Settling at the hot and cold corners with the code held (open)
 ==================================================================
@@ -240,6 +251,17 @@ These attempts were made with the gainerr bench at ff_hot:
 * GMO's pair back at 128 um. 0.109%, and the step at tt took 45 ns. Not kept.
 * Both together. 0.046%, but the step overshot by 21% and took 58 ns at ss.
   Not kept.
+
+The drawing's own coupling was cut next. Every source and drain strip of a row
+crossed every met2 track of the row, and the extraction coupled oo 13.1 fF and
+fo 8.9 fF straight to vout. The strips now end at their own track, the tracks
+lie under the diffusions that they serve, and in the cascodes' diffusion oo and
+fo rise to a short track on the gate side, so no strip or track of vout meets
+theirs. The extracted coupling fell to 11.8 and 7.7 fF, which the layout test
+prints and bounds at 0.1 fF per um of cascode width. The gain error did not
+move (0.2221% at ff_hot against 0.2230%), and the old extraction with both
+capacitors deleted read 0.2230% as well, so this coupling is not the cause
+(``signoff sim`` of the gainerr bench at ff_hot in a copy of the tree).
 
 The gain_error row stays on the pending list.
 
@@ -385,3 +407,65 @@ mirrors of OTA1 and OTA2 are drawn at W = 8 um, with and without the dummy.
 The offset reads +1.6 mV at tt, +5.5 mV at ss_cold, -1.1 mV at ss_hot, +2.0 mV
 at ff_cold and -9.4 mV at ff_hot, against +44.3, +38.2, +31.7, +61.0 and +36.3
 mV without it.
+
+21. Settling on the integrator placement (open)
+===============================================
+
+The doublet placement of the first circuit holds zA on the output pole GL/CL,
+and GL moves with the output level, temperature and supply, so the code held
+from 27 C and 1.8 V leaves a tail of +0.05 to +0.09% at 60 ns at ss_hot and
+ff_hot. The integrator placement puts both zeros near a third of wu, from
+inner stages whose bandwidth gm1/C1 is near wu, so that no closed-loop pole
+depends on GL. On the normalised linear model (wu = 1) its best settling is
+about 20/wu with a 30% overshoot, 24/wu with 25% and 33/wu with 20%, so it
+needs about twice the crossover that the doublet needs for the same time.
+The attempts below were made on the stage's step deck (the trim bench's, on
+the schematic cells) at code 4, with the loop gain of the trim bench and the
+blocks bench, in runs outside CI. Every figure is the 0.03% settling of the
+headline step.
+
+* Inner stages at twice their gm (38 uA tails, pairs at L = 1.5 um), C2 cut to
+  0.72 pF and GMF halved to pay for them. The step rang at about 50 MHz and
+  settled in 74 to 111 ns, with a phase margin of 54 to 58 deg. OTA1's signal
+  reaches v1 through its PMOS mirror, and at 100 MHz the blocks bench read
+  v1 lagging x by 148 deg instead of 90 (first circuit, tt), so near the
+  crossover GMF's path subtracted from GMO's.
+* Mirrors of OTA1 and OTA2 at L = 0.5 um, pairs at W = 16 um and L = 2 um,
+  C2 of 0.6 pF (a/wu = 0.50, b/wu2 = 0.069 on the blocks bench). The tails at
+  60 ns fell to 0.01 to 0.06% at every corner, so GL no longer set them, but
+  the step peaked 30% above its final value, and the procedure's codes settled
+  in 45 to 69 ns, with a phase margin of 50 deg at tt. ss_hot and ss_cold set
+  the worst figures.
+* The same with more bandwidth for the current: GMO's pair at L = 0.35 um
+  and its tail 20% larger, OTA1's pairs at L = 1.5 um (Cx from 0.55 to 0.40
+  pF), GMF at 0.6 of its current and the standing current at 15 uA. The
+  crossover rose to 117 MHz at tt and 84 MHz at ss_hot, the phase margin was
+  58 to 61 deg, and the procedure's codes settled in 34 to 64 ns (tt 34 to
+  45, ss_cold 46 to 64, ss_hot 55 to 56, ff_cold 40 to 47, ff_hot 61 to 62).
+  The DC gain fell to 85.2 dB at ff_hot (82.7 dB at 1.37 V) and to 72 dB at
+  1.3 V at ss_cold, because the short pairs and mirrors halve each inner
+  stage's gain and the standing current no longer centres OTA3.
+
+Two more variants kept the DC gain with L = 3 um pairs and L = 1 um mirrors.
+Both measured a phase margin near 79 deg in the loop-gain run, but their
+larger C1 left a/wu near 0.2 against b/wu2 of 0.024 to 0.040, and the step
+oscillated for the whole phase 2 once GMF clipped (160 to 300 ns). The zeros
+are then complex (gmf squared under 4 gmo gm3), and the loop is only
+conditionally stable, as the plan's review found for a clipped GMF.
+
+So within the 1.4 mA row the integrator placement meets neither the phase
+margin and DC gain rows nor, at ss_hot, the settling together. The core keeps
+the doublet placement, with the mirrors of OTA1 and OTA2 drawn at W = 8 um
+instead of 16 um at the same L, which halves their gate area without losing
+gain, raises the crossover by about 2% and cuts the excess phase of GMF's
+path. The settling row stays on the pending list with its figures.
+
+22. A weaker cascode bias line
+==============================
+
+The vbc branch was cut from 40 to 30 uA to pay for OTA3's two extra base
+units. The residual at 60 ns then rose from +0.05 to +0.24% at ss_hot and from
++0.08 to +0.23% at ff_hot at the production codes, and those corners settled in
+76 to 117 ns (step deck on the schematic cells, outside CI). vbc is still a
+slow node inside the signal path (item 10), so its branch stays at 40 uA and
+the supply row keeps about 9 uA of margin.

@@ -1,112 +1,153 @@
 .. ===========================================================================
-.. frequency_plan.rst  the amplifier's derivation with the sized values
+.. frequency_plan.rst  zero placement, its sizing and the plan run
 .. ===========================================================================
 
 ==============
 Frequency plan
 ==============
 
-1. Block figures
-================
+1. Placement
+============
 
-The derivation of the plan's amplifier section was redone with the sized
-devices. The block figures come from the blocks bench at tt, code 4, with the
-output held at 0.9 V (``signoff sim signoff/elacas.toml blocks --corner tt``).
-The transconductances and conductances in this section were the devices'
-operating-point values of the first circuit. The blocks bench now reads each
-stage's short-circuit transconductance and output conductance from small-signal
-transfers instead, because the extracted core has no device names to probe, and
-the table has not been redone for the present sizes.
-C1 and C2 are taken from each inner stage's gain at 10 MHz, so they hold the
-Miller terms, and CL from the output's response at 100 MHz. Cx was not
-measured and is estimated at 0.3 pF from the gate areas on x.
+The amplifier's gain from x to vout is
 
-.. list-table::
-   :header-rows: 1
+    A(s) = (gm3 a1 a2 + gmf a1 + gmo) / (GL + s CL),   a_i = gm_i / (G_i + s C_i)
 
-   * - Quantity
-     - OTA1
-     - OTA2
-     - Output node
-   * - gm
-     - 126.5 uS
-     - 129.3 uS
-     - gm3 639.9 uS, gmf 2868 uS, gmo 4952 uS
-   * - G
-     - 0.80 uS
-     - 0.83 uS
-     - GL 60.3 uS
-   * - C
-     - C1 0.44 pF
-     - C2 2.59 pF
-     - CL 1.84 pF
+and the loop gain in phase 2 is T = beta A with beta = Cf / (Cs + Cf + Cx).
+With wu = beta gmo / CL, w1 = gm1 / C1, w2 = gm2 / C2 and inner stages that
+integrate above their poles G_i / C_i, the zeros of A are the roots of
 
-2. Derived quantities
-=====================
+    s^2 + a s + b,   a = (gmf / gmo) w1,   b = (gm3 / gmo) w1 w2
 
-The zeros are the roots of gmo (G1 + s C1)(G2 + s C2) + gmf gm1 (G2 + s C2) +
-gm3 gm1 gm2, solved with the unequal stage loads. The feedback factor is
-Cf / (Cs + Cf + Cx) = 0.278, and wu = beta gmo / CL. The crossover and phase
-margin were found numerically from the first-order model of the plan, which has
-no mirror or cascode poles. The last column gives the loop as measured by the
-trim bench at code 3 in the same run as the results table.
+They are real when a^2 >= 4 b, which with equal stage loads is the condition
+gmf^2 >= 4 gmo gm3. The closed loop has the characteristic polynomial
+
+    s^3 + (wu + pL) s^2 + wu a s + wu b,   pL = GL / CL
+
+and the error of a step is E(s) = s^2 (s + pL) / (that polynomial). Two
+placements follow from it.
+
+* Doublet placement. The low zero zA ~ gm3 gm2 / (gmf C2) is held on the
+  output pole pL, the high zero zB ~ a sits well below wu, and the loop is a
+  single pole at wu that settles to 0.03% in 8.1 / wu. A closed-loop pole
+  stays next to zA with the residue k = (zA - p)^2 |pL - zA| / (wu zA (zB -
+  zA)), and its tail decays at zA, a few MHz. pL moves with GL, so the tail
+  grows wherever GL differs from its value at the trim's production point.
+* Integrator placement. Both zeros lie within about a third of wu, and pL is
+  small beside wu in the s^2 coefficient, so no closed-loop pole depends on
+  GL. The three closed-loop poles sit near wu / 3 and the loop is of type
+  three above the stage poles, so its step must overshoot.
+
+The integrator placement's settling was found on the normalised loop (wu = 1,
+pL from 0.025 to 0.1, G1 = G2 = 0) by a search over a and b. The best figure
+for each bound on the peak is given below.
 
 .. list-table::
    :header-rows: 1
 
-   * - Quantity
-     - First-order model
-     - Measured
-   * - stage poles p1, p2
-     - 0.29 MHz, 0.051 MHz
-     -
-   * - stage bandwidths w1, w2
-     - 46 MHz, 7.9 MHz
-     -
-   * - output pole p3
-     - 5.2 MHz
-     -
-   * - zeros zA, zB
-     - 1.9 MHz, 25 MHz
-     -
-   * - wu
-     - 119 MHz
-     -
-   * - crossover
-     - 121 MHz
-     - 76.4 MHz
-   * - phase margin
-     - 80 deg
-     - 75.2 deg
-   * - doublet tail k, and its part left at 40 ns
-     - 0.22%, 0.13%
-     -
-   * - DC gain at 0.9 V
-     - 109 dB
-     - 103 dB at 0.9 V, code 0 (gain bench)
-   * - 0.03% settling of the headline step
-     -
-     - 37.6 ns (trim bench)
+   * - Peak above the final value
+     - a / wu
+     - b / wu^2
+     - 0.03% settling
+   * - at most 20%
+     - 0.33
+     - 0.040
+     - 33 / wu
+   * - at most 25%
+     - 0.45
+     - 0.070
+     - 24 / wu
+   * - at most 30%
+     - 0.50
+     - 0.085
+     - 21 / wu
+   * - no bound (34%)
+     - 0.88
+     - 0.19
+     - 19.5 / wu
 
-3. Reading the numbers
-======================
+So the integrator placement needs about three times the bandwidth of a
+matched doublet for the same settling. For 40 ns with a 25% peak it needs wu
+of 600 Mrad/s (95 MHz) at the slowest corner. The first circuit's loop crossed
+at 84 MHz at tt and 61 MHz at ss_hot, and the gm of GMO's pair, which runs
+near weak inversion from a reference current that is constant over
+temperature, falls by about a quarter from 27 C to 125 C.
 
-The first-order model does not describe the sized amplifier well. Its
-crossover is 1.6 times the measured one, and its low zero sits at 0.37 of p3,
-far from the cancellation that the plan asks for. The tail that the model
-predicts from that zero (0.13% at 40 ns) is not seen in the large-signal step,
-which settles in 37.6 ns. The model omits the PMOS mirror poles of GMO and GMF,
-the frequency dependence of the Miller terms in C1 and C2, and the cascode
-nodes, and these move both the crossover and the zeros. The trim was therefore
-placed from the large-signal step rather than from this table, as the plan's
-trim procedure does. The timed real-number model of the datasheet (section 6)
-keeps the same three-pole, two-zero structure, but takes each stage at the
-step's final level of 1.3 V with its neighbouring nodes held, fits CL at the
-crossover, and adds the output conductance over the range and each
-transconductor's large-signal limit. Its agreement with the transistors is a
-row of its own.
+Two more bounds apply on transistors. The phase margin row asks for 55 deg,
+and GMF's path adds to GMO's at the crossover with the stage's excess phase,
+so a / wu is bounded to about 0.35 at the mirror poles that SKY130's PMOS
+devices give. When GMF clips in the large step, the loop keeps only the paths
+through gm3 and gmo, and with complex zeros (b / a^2 above about 0.3) it
+oscillates, as the plan's review found for a clipped GMF.
 
-4. Plan run
+2. Sizing on the integrator placement
+=====================================
+
+The placement was taken to transistors in the steps below, in diagnostic runs
+outside CI: the trim bench's step deck on the schematic cells at code 4 or at
+the codes that the production procedure chose, the trim bench's loop-gain
+runs, and the blocks bench at tt (a, b and wu below are from its figures,
+wu as beta gmo / CL). The design failures document, item 21, gives the cause
+of each result.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - a / wu
+     - b / wu^2
+     - Crossover, tt / ss_hot
+     - Phase margin
+     - Settling over the corners
+     - DC gain, worst
+   * - first circuit (doublet)
+     - 0.25
+     - 0.0065
+     - 84 / 61 MHz
+     - 72 to 74 deg
+     - 36 to 84 ns
+     - 96.0 dB
+   * - inner stages at twice their gm, GMF halved
+     - 0.40
+     - 0.075
+     - 80 / 59 MHz
+     - 54 to 58 deg
+     - 74 to 111 ns
+     - 94.2 dB
+   * - fast mirrors, C2 = 1.6 C1
+     - 0.50
+     - 0.069
+     - 89 MHz at tt
+     - 50 deg at tt
+     - 45 to 69 ns
+     - 85.2 dB
+   * - and Cx cut to 0.40 pF, GMO's current up 20%, GMF at 0.6
+     - 0.34
+     - 0.053
+     - 117 / 84 MHz
+     - 58 to 61 deg
+     - 34 to 64 ns
+     - 85.2 dB (72 dB at 1.3 V, ss_cold)
+   * - long pairs and mirrors kept for the DC gain
+     - 0.20 to 0.22
+     - 0.024 to 0.040
+     - 100 to 115 / 70 to 81 MHz
+     - 78 to 80 deg
+     - 96 to 300 ns, ringing once GMF clips
+     - 93 to 96 dB
+
+No step met the settling row at every corner together with the phase margin
+and DC gain rows within the supply row. The core therefore keeps the doublet
+placement, with the one change that helped every corner without costing a row:
+the mirrors of OTA1 and OTA2 at W = 8 um instead of 16 um, at the same L of
+1 um, which halves their gate area at the same gain. On the same deck the
+procedure's codes then settled in 34.1 to 36.1 ns at tt and 40.8 to 43.6 ns at
+ss_cold, where the first circuit took 35.7 ns at tt (code 4) and 45.7 ns at
+ss_cold (code 2). Its hot corners
+keep the tail that the doublet placement leaves, and the plan run below shows
+the same.
+
+3. Plan run
 ===========
 
 The plan run judges a frequency plan by the robustness that the revised
@@ -120,7 +161,7 @@ table and writes it to build/plan/plan.txt, with a line for each corner and
 model in build/plan/plan.csv and a line for each combination in
 build/plan/plan_combinations.csv.
 
-4.1 Figures and models
+3.1 Figures and models
 ----------------------
 
 The blocks and gain benches run through ``signoff sim`` on copies of the
@@ -168,174 +209,99 @@ or non-finite figure, a failed ngspice or Icarus run or an unstable closed
 loop fails that corner, which then carries no figure, and the run exits
 non-zero.
 
-4.2 Result on the present core
-------------------------------
+3.2 Result on the core as built
+-------------------------------
 
-The figures below come from one run of ``make plan`` on the present core, the
-first circuit with the withdrawn placement, before the amplifier is re-sized.
-They show what the run reports, not the revised plan, and the run is to be
-repeated on the re-sized core. The run took about 25 minutes on three cores
-of a shared machine. ``python3 scripts/plan.py --no-extract`` runs both
-models again on the simulations already in build/plan.
+The figures below come from one run of ``make plan`` on the core of this
+revision (doublet placement, OTA1's and OTA2's mirrors at 8 um, fourteen base
+units in OTA3's tail). It took about 25 minutes on three cores of a shared
+machine.
 
-Where the readings keep one sign over all eight codes, the procedure picks
-the end of the range. The linear model's reading falls from 0.11 to 0.14% at
-code 0 to about 0.09% at code 7 without changing sign, so it holds code 7 at
-every process. The stage model's reading changes sign at tt (code 6) and ss
-(code 5), and at ff it stays positive and reaches 0.001% at code 7.
-
-The linear model's settling at each corner is given below, with the scale
-combination (GL, G1, G2) that set the worst figure and the peak overshoot at
-nominal scaling.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Code
-     - Nominal
-     - Worst
-     - Worst at
-     - Peak
-   * - tt
-     - 7
-     - 98.7 ns
-     - 146.9 ns
-     - 2, 0.5, 0.5
-     - 10.7%
-   * - ss_cold
-     - 7
-     - 99.5 ns
-     - 155.7 ns
-     - 2, 0.5, 0.5
-     - 12.3%
-   * - ss_hot
-     - 7
-     - 163.1 ns
-     - 217.4 ns
-     - 2, 0.5, 0.5
-     - 10.3%
-   * - ff_cold
-     - 7
-     - 59.3 ns
-     - 102.7 ns
-     - 2, 0.5, 0.5
-     - 10.7%
-   * - ff_hot
-     - 7
-     - 130.0 ns
-     - 163.1 ns
-     - 2, 2, 0.5
-     - 8.1%
-
-The stage model's settling is given below, at nominal scaling after each kind
-of out-of-range conversion and worst over the combinations and both kinds.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Code
-     - After over-range
-     - After under-range
-     - Worst
-     - Worst at
-     - Peak
-   * - tt
-     - 6
-     - 33.5 ns
-     - 85.9 ns
-     - 169.9 ns
-     - 2, 0.5, 0.5
-     - 15.0%
-   * - ss_cold
-     - 5
-     - 50.3 ns
-     - 35.6 ns
-     - 172.4 ns
-     - 2, 0.5, 0.5
-     - 17.2%
-   * - ss_hot
-     - 5
-     - 78.0 ns
-     - 170.8 ns
-     - 243.2 ns
-     - 2, 0.5, 0.5
-     - 15.0%
-   * - ff_cold
-     - 7
-     - 54.2 ns
-     - 41.5 ns
-     - 114.0 ns
-     - 2, 0.5, 0.5
-     - 14.7%
-   * - ff_hot
-     - 7
-     - 80.5 ns
-     - 127.2 ns
-     - 192.5 ns
-     - 2, 1, 0.5
-     - 13.0%
-
-The zeros and closed-loop poles at nominal scaling are given below as s/2pi in
-MHz. The stage model's are those of its own parameters, linearised at 1.3 V.
+The production readings keep one sign over all eight codes in the linear
+model (0.08 to 0.13% of the step), so that model holds code 7 at every
+process. The stage model's reading changes sign within the range, and it
+chooses code 5 at tt, 4 at ss and 6 at ff. The settling at each corner is
+given below, at nominal scaling and worst over the 27 combinations of GL, G1
+and G2, with the combination (GL, G1, G2) that set the worst figure.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Model
-     - Zeros
-     - Closed-loop poles
+     - Code
+     - Nominal
+     - Worst
+     - Worst at
    * - tt
      - linear
-     - -4.585, -23.61
-     - -4.609, -32.56, -76.65
+     - 7
+     - 92.8 ns
+     - 140.6 ns
+     - 2, 0.5, 0.5
    * - tt
      - stage
-     - -4.356, -23.85
-     - -4.368, -42 +- j14.07
+     - 5
+     - 86.2 ns
+     - 171.2 ns
+     - 2, 0.5, 0.5
    * - ss_cold
      - linear
-     - -4.011, -25.58
-     - -4.026, -48.03, -51.43
+     - 7
+     - 91.5 ns
+     - 147.3 ns
+     - 2, 0.5, 0.5
    * - ss_cold
      - stage
-     - -3.527, -26.06
-     - -3.533, -36.82 +- j22.91
+     - 4
+     - 50.0 ns
+     - 172.0 ns
+     - 2, 0.5, 0.5
    * - ss_hot
      - linear
-     - -3.28, -19.02
-     - -3.31, -27.03, -53.25
+     - 7
+     - 156.4 ns
+     - 209.1 ns
+     - 2, 0.5, 0.5
    * - ss_hot
      - stage
-     - -2.96, -19.34
-     - -2.978, -30.63 +- j13.81
+     - 4
+     - 172.6 ns
+     - 245.5 ns
+     - 2, 0.5, 0.5
    * - ff_cold
      - linear
-     - -6.62, -27.83
-     - -6.644, -37.25, -102.1
+     - 7
+     - 52.3 ns
+     - 97.8 ns
+     - 2, 0.5, 0.5
    * - ff_cold
      - stage
-     - -6.62, -27.83
-     - -6.619, -53.9 +- j9.183
+     - 6
+     - 54.7 ns
+     - 115.0 ns
+     - 2, 0.5, 0.5
    * - ff_hot
      - linear
-     - -4.99, -20.57
-     - -5.084, -25.05, -77.5
+     - 7
+     - 124.6 ns
+     - 156.7 ns
+     - 2, 2, 0.5
    * - ff_hot
      - stage
-     - -4.99, -20.57
-     - -5.062, -32.34, -47.5
+     - 6
+     - 127.9 ns
+     - 195.2 ns
+     - 2, 1, 0.5
 
-No corner settles within 40 ns in either model, as expected of the withdrawn
-placement. The low zero and a closed-loop pole form a doublet at 3 to 6.6 MHz,
-and its tail sets the linear model's figures. GL doubled with G2 halved is in
-the worst combination at every corner, with G1 halved as well except at
-ff_hot. In the stage model the conversion before the headline step moves the settling
-by up to 93 ns at nominal scaling (ss_hot). Note that the model has no supply
-rails. In a separate Icarus probe at tt, code 6 and nominal scaling (not
-part of ``make plan``) its output reached 2.04 V in the over-range conversion and -0.23 V in the
-under-range one, which the transistors cannot reach, so the figures after an
-out-of-range conversion are the model's own and not a prediction of the
-transistors.
+Neither model holds 40 ns at any corner, and doubling GL sets the worst figure
+at every corner, as the doublet placement must. At nominal scaling the low
+zero and a closed-loop pole sit together at 3.0 to 7.0 MHz, and that pole's
+tail sets the linear figures. The stage model's worst figures follow the
+under-range conversion, and the model has no supply rails, so its output ran
+to 2.04 V and -0.23 V in those conversions (a probe of the first circuit at
+tt). Those figures belong to the model rather than to the transistors. The
+linear model's figures at nominal scaling are also far from the trim bench's
+on the same core, because its first-order stages carry no mirror poles and
+large-signal limits. The run shows the placement's dependence on GL, not the
+transistors' settling, which the trim bench gives.

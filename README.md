@@ -44,7 +44,7 @@ sign-off configuration lists.
 | elacas_tg | cells/elacas_tg.spice | plain transmission gate, for VREFN |
 | elacas_ctrl | rtl/elacas_ctrl.sv | switch enables, decision register, trim buffers |
 | elacas_amp | cells/elacas_amp.spice | core, bias, stage loads and wire loads outside the core |
-| elacas | cells/elacas.spice | the stage: Cs, Cf, switches, control, amplifier |
+| elacas | cells/elacas.spice | the stage: Cs, Cf, switches, the dummy that takes back S_fb's charge, control, amplifier |
 
 ## 2 Results
 
@@ -155,7 +155,7 @@ the device sizes from cells/elacas_core.spice, so that a resize follows into
 the layout and its LVS. Every input pair is drawn in common centroid (ABBA)
 with a dummy finger at each end, and OTA3's base tail units and the units of
 each trim bit are interleaved in one array with a common centroid. Taps lie
-within 15 um of every diffusion. The core measures 204 x 182 um. Its own
+within 15 um of every diffusion. The core measures 210 x 204 um. Its own
 configuration, signoff/elacas_core.toml, passes DRC in both decks, LVS and
 extraction, and holds the core's open-loop DC gain at tt, ss_cold and ff_hot.
 A planted layout fault (a metal-2 track one grid step too close) is caught by
