@@ -456,6 +456,17 @@ trim code of each corner is the one that the production procedure picks at
 
 The figures are from ``signoff run signoff/elacas.toml`` on this revision with the extracted core. The schematic columns are from the same configuration with the layout keys of elacas_core removed, run with ``--only spec`` on the same cells (2026-12-25). In that run model_agreement sets the model against the schematic transistors.
 
+The function, function_typical and powerup rows judge each residue after the
+mean error of their conversions has been removed, because the later stages and
+the digital correction of the pipeline remove a common offset. That mean is the
+output offset, and the own row output_offset holds it between -25 and +25 mV, a
+quarter of the sub-converter's 0.1 V redundancy. The offset comes from the
+charge that S_fb leaves on x as it opens. An NMOS dummy on x of S_fb's width,
+turned on by the same edge, takes most of it back. The residue bench reads +1.6
+mV at tt and from -9.4 mV (ff_hot) to +5.5 mV (ss_cold) over the five corners
+in the sign-off run above, against +31.7 to +61.0 mV on the same cells with the
+dummy removed.
+
 4.2 Curves
 ----------
 
@@ -551,11 +562,12 @@ temperature and supply. The steps are these:
    lower code on a tie.
 
 Each process gets the code below. The residuals of neighbouring codes differ
-by 0.005 to 0.012% of the step (25 to 60 uV), while one conversion carries 1.54
+by 0.006 to 0.010% of the step (30 to 50 uV), while one conversion carries 1.54
 mV rms of noise at the output (the noise bench's estimate, an upper bound at 27
 C). Averaged over 10,000 conversions a reading carries about 15 uV, and 1000
 seeded trials of the procedure with that noise pick the noiseless code in the
-share of cases given in the last two columns.
+share of cases given in the last two columns. The trim bench judges the
+settling row at every code that those trials pick.
 
 .. list-table::
    :header-rows: 1
@@ -565,25 +577,30 @@ share of cases given in the last two columns.
      - Residual at the code (% of step)
      - Noiseless code picked, 10,000 averaged (%)
      - Same, one conversion (%)
+     - Codes picked by the noisy trials
    * - tt
      - 4
-     - +0.0026
-     - 65.7
-     - 12.1
+     - -0.0040
+     - 44.4
+     - 12.4
+     - 2 to 6
    * - ss
      - 2
-     - +0.0028
-     - 48.6
-     - 12.9
+     - -0.0029
+     - 44.7
+     - 13.4
+     - 0 to 4
    * - ff
-     - 5
-     - +0.0010
-     - 88.4
-     - 11.7
+     - 4
+     - +0.0018
+     - 79.2
+     - 12.2
+     - 3 to 6
 
 The production test takes 8 codes times 10,000 conversions of 400 ns, that is
-32 ms of conversions for each part. The readings at ss do not pick the
-noiseless code reliably, which stays open (section 10).
+32 ms of conversions for each part. The readings at tt and ss do not pick the
+noiseless code reliably, which stays open (section 10). The figures come from
+the trim bench in the sign-off run of section 4.1.
 
 6. Timed real-number model
 ==========================
@@ -909,41 +926,40 @@ in section 4.1 with the extracted core, is given below, input-referred.
      - Switches, references, load (uV)
      - Total (uV)
    * - tt
-     - 739
-     - 83
-     - 41
      - 745
-   * - ss_cold
-     - 683
-     - 78
-     - 45
-     - 689
-   * - ss_hot
-     - 683
-     - 78
-     - 45
-     - 689
-   * - ff_cold
-     - 792
-     - 88
+     - 83
      - 40
-     - 798
+     - 751
+   * - ss_cold
+     - 688
+     - 78
+     - 45
+     - 694
+   * - ss_hot
+     - 688
+     - 78
+     - 45
+     - 694
+   * - ff_cold
+     - 799
+     - 88
+     - 39
+     - 805
    * - ff_hot
-     - 782
+     - 787
      - 88
      - 43
-     - 788
+     - 793
 
 OTA1's thermal noise over the loop's wide band dominates. The stretch row
 (150 uV) is missed.
 
 The share of each block in the input-referred noise power at tt and 125 C is
-given below, from ``signoff sim signoff/elacas.toml noise --corner tt`` on the
-extracted core (744.9 uV in all). scripts/noise_estimate.py places every device
-in its block by the nets on its terminals, which the extraction keeps while it
-renumbers the devices, and reports a device that fits no block as unknown. The
-bench prints each share as noise_share_BLOCK_pct and lists the five largest
-devices in its log.
+given below, from the noise bench of the same sign-off run (751.0 uV in all).
+scripts/noise_estimate.py places every device in its block by the nets on its
+terminals, which the extraction keeps while it renumbers the devices, and
+reports a device that fits no block as unknown. The bench prints each share as
+noise_share_BLOCK_pct and lists the five largest devices in its log.
 
 .. list-table::
    :header-rows: 1
@@ -951,31 +967,31 @@ devices in its log.
    * - Block
      - Share of noise power (%)
    * - OTA1
-     - 79.15
+     - 78.97
    * - GMO
-     - 8.65
+     - 8.74
    * - GMF
-     - 4.59
+     - 4.63
    * - Bias
-     - 3.16
+     - 3.03
    * - OTA2
-     - 1.59
+     - 1.70
    * - OTA3 and trim
-     - 1.32
+     - 1.42
    * - kT/C
-     - 1.24
+     - 1.22
    * - Switches, next stage's included
-     - 0.26
+     - 0.25
    * - Bench resistors (references, input, clocks)
      - 0.04
    * - Control logic
-     - 0.004
-   * - Unknown
-     - 0
+     - 0.005
+   * - Unknown (S_fb's dummy in this run, listed with the switches since)
+     - 0.0002
 
-Four of the five largest devices are OTA1's. Its input pair gives 56.2%
-(31.4% from the device on x, 24.8% from the one on VCMX) and its PMOS mirror
-21.1%. The fifth is GMO's input device on VCMX (2.9%). OTA1's gm and load are
+Four of the five largest devices are OTA1's. Its input pair gives 58.8%
+(32.6% from the device on x, 26.3% from the one on VCMX) and its PMOS mirror
+18.8%. The fifth is GMO's input device on VCMX (2.9%). OTA1's gm and load are
 therefore the lever on the noise.
 
 8. Error budget
@@ -996,22 +1012,22 @@ the sign-off run named in section 4.1 with the extracted core.
      - Measured as
    * - loop gain, from the least DC gain
      - 0.02
-     - 0.0016
-     - 0.0044 at ff_hot
+     - 0.0015
+     - 0.0042 at ff_hot
      - 0.5 V / (0.8 V x beta x A), beta = Cf / (Cs + Cf + Cx) from the model bench
    * - static gain error, measured
      - (loop gain share)
-     - 0.0311
-     - 0.1394 at ff_hot
+     - 0.0293
+     - 0.1697 at ff_hot
      - gain_error row x 0.5 V / 0.8 V; holds the loop gain, the feedthrough and the signal-dependent charge injection
    * - incomplete settling
      - 0.03
-     - 0.0096
-     - 0.1036 at ff_hot
-     - step error 47.5 ns after phi2 rises, when the next stage samples, against the end of a 300 ns phase 2
+     - 0.0034
+     - 0.0675 at ff_hot
+     - step error, at the production code, 47.5 ns after phi2 rises, when the next stage samples, against the end of a 300 ns phase 2
    * - capacitor mismatch
      - 0.03
-     - 0.0226
+     - 0.0206
      - tt only
      - one sigma of the gain error over 30 mismatch samples (offset bench) x 0.5 V / 0.8 V
    * - kT/C, with charge injection in the static gain error
@@ -1021,21 +1037,22 @@ the sign-off run named in section 4.1 with the extracted core.
      - two times the kT/C part of the noise estimate at 125 C, one sigma
    * - sum of the measured shares, without the amplifier's noise
      - 0.1
-     - 0.0840
-     - 0.2877 at ff_hot
+     - 0.0741
+     - 0.2799 at ff_hot
      - static gain error, settling, mismatch and kT/C added at each corner
    * - amplifier noise, not in the budget
      -
-     - 0.1848
-     - 0.1981 at ff_cold
+     - 0.1863
+     - 0.1997 at ff_cold
      - two times the amplifier part of the noise estimate at 125 C, one sigma
 
 The loop gain and the capacitor mismatch stay within their shares, and kT/C
 uses all of its share. The static gain error exceeds the loop gain's share at
 every corner but ss_cold, and the incomplete settling exceeds its share at
-ff_hot, where the slow tail is still 0.1% of full scale when the next stage
+ff_hot, where the slow tail is still 0.07% of full scale when the next stage
 samples. Added at each corner, the measured shares stay within 0.1% of full
-scale at tt, ss_cold and ff_cold, and exceed it at ss_hot and ff_hot. The
+scale at tt and ss_cold, and exceed it at ss_hot (0.116%), ff_cold (0.103%)
+and ff_hot (0.280%). The
 amplifier's own noise, which the budget does not list, is larger than all of
 them.
 
@@ -1058,11 +1075,10 @@ configuration, signoff/elacas_core.toml.
 The items below are open and stand on signoff/pending with their best
 figures.
 
-* settling: 90.9 ns at ss_hot (code 2), 88.1 ns at ff_hot (code 5), 63.5 ns at ff_cold, 48.6 ns at ss_cold; 39.5 ns at tt, extracted core; the code chosen at 27 C and 1.8 V leaves a slow tail of +0.06 to +0.10% at 60 ns at 125 C and 1.7 V, from the output's large-signal conductance near the top of the range (design failures, item 13, with three attempts)
-* gain_error: 0.223% at ff_hot and 0.093% at ss_hot, 0.0497% at tt, extracted core; GMO's input capacitance is seen through the cascode's finite isolation, which is lowest at ff_hot (design failures, item 16, with three attempts)
-* function: 1.17% at ff_hot, 0.37% at tt, extracted core; after an input below or above the range v2 winds up and OTA2 brings it back with only a few uA through the slow path (design failures, item 14)
-* powerup: 1.06% at ff_hot, 0.35% at tt, 0.09% at ss_cold, extracted core; the out-of-range conversions after the supply ramp wind v2 up as in the function row
-* dc_gain_mismatch_ss_cold: 78.5 dB at ss_cold sample 27, one of 30 samples under 84 dB, extracted core; OTA1's mirror offset and the standing current's own mismatch steer OTA3's code-0 tail fully at 1.3 V (design failures, item 12, with four attempts)
-* model_agreement: 40.8% at ff_cold, 23.6% at ss_cold, 20.3% at ss_hot, 11.9% at ff_hot, 5.7% at tt, extracted core; the model's slow tail lies within 0.01 to 0.02% of the step of the transistors', which moves its 0.03% crossing at the cold corners (design failures, item 19, with three attempts)
-* trim_noise_choice: with 10,000 conversions averaged, neighbouring codes now read 2 to 3 times their averaged noise apart, but only 49% of noisy trials at ss and 66% at tt pick the noiseless code
-* crossing_ff_hot_high_rc: headroom -36.7 mV at ff, 125 C, 1.7 V with high resistors and capacitors (GMF's and GMO's output cascodes at a 0.5 V output); the poly level shift follows the resistor corner, and no single value also keeps GMO's pair saturated at ss with low resistors (a run outside CI, design failures, item 18)
+* settling: 163.5 ns at ff_hot (code 6 of the set 3 to 6), 69.7 ns at ff_cold, 66.4 ns at ss_cold, 59.4 ns at ss_hot, 42.2 ns at tt (code 6 of the set 2 to 6), extracted core; the doublet placement leaves a tail that moves with GL, and at the true residue levels ff_hot adds a slow -0.03% part; the integrator placement did not hold the phase margin and DC gain rows with the settling within the supply row (design failures, items 13 and 21)
+* gain_error: 0.271% at ff_hot, 0.097% at ss_hot, 0.058% at ff_cold, 0.047% at tt, extracted core; GMO's input capacitance is seen through the cascode's finite isolation, and the drawn coupling from oo and fo to vout was cut without effect (design failures, item 16)
+* function: 2.02% at ff_hot, 1.16% at ss_hot, 0.49% at tt, extracted core; after an input below or above the range v2 winds up and OTA2 brings it back through the slow path, and the residues at their true levels since the offset fix read more of it (design failures, items 14 and 20)
+* powerup: 1.95% at ff_hot, 1.07% at ss_hot, 0.27% at tt, extracted core; the out-of-range conversions after the supply ramp wind v2 up as in the function row
+* model_agreement: 124.2% at ss_hot, 31.8% at ff_hot, 29.6% at ff_cold, 12.9% at tt, 2.4% at ss_cold, extracted core; the model's tail and the transistors' differ by hundredths of a percent of the step, which moves the 0.03% crossing by tens of ns (design failures, item 19)
+* trim_noise_choice: averaged over 10,000 conversions, neighbouring codes read 2.07 (ss), 2.47 (tt) and 3.16 (ff) times the reading's noise apart, against the three times that the procedure needs, and 44% of noisy trials at ss and tt pick the noiseless code
+* crossing_ff_hot_high_rc: headroom -36.7 mV at ff, 125 C, 1.7 V with high resistors and capacitors (GMF's and GMO's output cascodes at a 0.5 V output), a run outside CI on the first circuit; the poly level shift follows the resistor corner, and no single value also keeps GMO's pair saturated at ss with low resistors (design failures, item 18)

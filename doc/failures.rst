@@ -207,6 +207,18 @@ The drift comes from the output's large-signal conductance near the top of the
 range, which grows at 125 C and 1.7 V, and v2 must then move further through
 the slow path. The settling row stays on the pending list with its figures.
 
+The trim bench now judges every code that the noisy procedure picks, and the
+residues sit at their true levels since the offset fix (item 20). On the core
+of item 21 the sign-off run reads 42.2 ns at tt (code 6 of the set 2 to 6),
+66.4 ns at ss_cold (code 4 of 0 to 4), 59.4 ns at ss_hot (code 0), 69.7 ns at
+ff_cold and 163.5 ns at ff_hot (code 6 of 3 to 6). At ff_hot the step at the
+production code reads +0.048% at 60 ns and -0.029% at 150 ns, a second and
+slower part of the tail that appeared when the headline step moved from 1.34
+to 1.30 V. The trim bench's step deck on the schematic cells with the dummy
+removed settled codes 4 and 6 at ff_hot in 84.7 and 72.4 ns, with it in 142.4
+and 161.2 ns, and an ideal charge pulse in its place moved the tt figures as the
+dummy did, so the level and not the dummy sets it.
+
 14. Windup after an input below the range (open)
 ================================================
 
@@ -224,6 +236,14 @@ bench now has this case at every corner. These attempts were made:
 * Clamps were worked out on paper. Antiparallel diodes to a bias line bound v2
   only to about 0.45 V and load the line with OTA2's full current. A follower
   clamp above v2 needs its PMOS gate below 0 V at ss_cold. None was built.
+
+Two later changes bear on these rows. The offset fix (item 20) moved every
+residue to its true level, and the function row now reads 2.02% at ff_hot and
+0.49% at tt, the powerup row 1.95% and 0.27%. The plan's first lever, smaller
+inner loads, was tried with the integrator placement (item 21): its third step,
+with C2 of 0.58 pF and OTA2 at 38 uA, read 0.63% at tt, 0.11% at ss_cold and
+0.31% at ff_hot on the residue bench (schematic cells, outside CI), so it cured
+ff_hot but not tt, and that core failed other rows.
 
 The function and powerup rows stay on the pending list.
 
@@ -326,6 +346,11 @@ extractions were tried, each at all five corners with the model bench:
 
 The third extraction is kept, and the model_agreement row stays on the pending
 list with its figures.
+
+On the core of item 21, with the residues at their true levels, the sign-off
+run reads 12.9% at tt, 2.4% at ss_cold, 124% at ss_hot, 29.6% at ff_cold and
+31.8% at ff_hot. The transistors' tail now carries the slow part that item 13
+describes, which the model's first-order stages do not have.
 
 20. Output offset from the charge of S_fb
 =========================================

@@ -64,31 +64,32 @@ and ff_hot, passes in signoff/elacas_core.toml.
 
 | Row | Limit | Unit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|---|
-| dc_gain | at least 84 | dB | 104.1 | 95.969 | ff_hot | met on the schematic |
-| phase_margin | at least 55 | deg | 76.11 | 73.377 | ss_cold | met on the schematic |
-| settling | at most 40 | ns | 39.45 | 90.893 | ss_hot | missed on the schematic |
-| gain_error | at most 0.05 | % | 0.04971 | 0.22305 | ff_hot | missed on the schematic |
-| offset_sigma | at most 5 | mV | 1.629 | 1.6289 | tt, sigma of 30 samples | met on the schematic |
-| supply_current | at most 1.4 | mA | 1.38 | 1.3798 | tt | met on the schematic |
-| model_agreement | at most 15 | % | 5.678 | 40.839 | ff_cold | missed on the schematic |
-| function_typical | at most 0.1 | % | 0.04138 | 0.041375 | tt | met on the schematic |
-| function | at most 0.1 | % | 0.3684 | 1.1673 | ff_hot | missed on the schematic |
-| reset_phase_margin | at least 45 | deg | 74.08 | 70.826 | ff_hot | met on the schematic |
-| powerup | at most 0.1 | % | 0.351 | 1.0631 | ff_hot | missed on the schematic |
+| dc_gain | at least 84 | dB | 105 | 96.361 | ff_hot | met on the schematic |
+| phase_margin | at least 55 | deg | 73.88 | 71.182 | ss_cold | met on the schematic |
+| settling | at most 40 | ns | 42.22 | 163.46 | ff_hot | missed on the schematic |
+| gain_error | at most 0.05 | % | 0.04695 | 0.27146 | ff_hot | missed on the schematic |
+| offset_sigma | at most 5 | mV | 1.912 | 1.9125 | tt, sigma of 30 samples | met on the schematic |
+| supply_current | at most 1.4 | mA | 1.391 | 1.3914 | tt | met on the schematic |
+| model_agreement | at most 15 | % | 12.9 | 124.21 | ss_hot | missed on the schematic |
+| function_typical | at most 0.1 | % | 0.05742 | 0.057416 | tt | met on the schematic |
+| function | at most 0.1 | % | 0.4892 | 2.0218 | ff_hot | missed on the schematic |
+| reset_phase_margin | at least 45 | deg | 74.08 | 70.827 | ff_hot | met on the schematic |
+| powerup | at most 0.1 | % | 0.2737 | 1.9468 | ff_hot | missed on the schematic |
 | logic_bench | at most 0 |  | 0 | 0 | tt | met |
 | flow_violations | at most 0 |  | 0 | 0 | tt | met |
 | flow_setup_slack | at least 0 | ns | 0.2596 | 0.2596 | tt | met |
 | flow_hold_slack | at least 0 | ns | 0.1985 | 0.1985 | tt | met |
-| settling_stretch | at most 30 | ns | 39.45 | 90.893 | ss_hot | missed on the schematic (stretch) |
-| noise_stretch | at most 150 | uV | 744.9 | 798.23 | ff_cold temp=125 | missed on the schematic (stretch) |
+| settling_stretch | at most 30 | ns | 42.22 | 163.46 | ff_hot | missed on the schematic (stretch) |
+| noise_stretch | at most 150 | uV | 751 | 804.79 | ff_cold temp=125 | missed on the schematic (stretch) |
 | switch_ron | at most 200 | ohm | 48.72 | 71.807 | ss_hot | met on the schematic |
 | switch_ron_tg | at most 200 | ohm | 71.65 | 131.86 | ss_hot | met on the schematic |
 | switch_ron_fb | at most 100 | ohm | 48.53 | 71.807 | ss_hot | met on the schematic |
-| headroom | at least 0 | V | 0.03356 | 0.013182 | ss_cold | met on the schematic |
+| headroom | at least 0 | V | 0.0337 | 0.013283 | ss_cold | met on the schematic |
 | trim_code | at least 1, at most 6 |  | 4 | 2 | ss_cold | met on the schematic |
-| dc_gain_mismatch | at least 84 | dB |  | 101.02 | tt sample 19 | met on the schematic |
-| dc_gain_mismatch_ss_cold | at least 84 | dB |  | 78.528 | ss_cold sample 27 | missed on the schematic |
-| dc_gain_top | at least 84 | dB | 103.1 | 95.211 | ff_hot | met on the schematic |
+| dc_gain_mismatch | at least 84 | dB |  | 102.48 | tt sample 13 | met on the schematic |
+| dc_gain_mismatch_ss_cold | at least 84 | dB |  | 92.155 | ss_cold sample 12 | met on the schematic |
+| dc_gain_top | at least 84 | dB | 104.1 | 95.889 | ff_hot | met on the schematic |
+| output_offset | at least -25, at most 25 | mV | 1.611 | -9.3867 | ff_hot | met on the schematic |
 | ctrl_levels | at most 0 |  | 0 | 0 | tt | met on the schematic |
 
 Figures from `signoff run signoff/elacas.toml` on the cells of this revision, with the extracted core (2026-12-25).
@@ -98,6 +99,17 @@ extracted core. The plot is drawn by scripts/plot_step.py from the trim bench's
 record of the same run.
 
 ![Headline step at tt](doc/step_tt.png)
+
+The residue rows (function, function_typical and powerup) judge each residue
+after the mean error of their conversions is removed, as the later stages and
+the digital correction of a pipeline remove a common offset. That mean is the
+stage's output offset, and the own row output_offset holds it between -25 and
++25 mV, a quarter of the sub-converter's 0.1 V redundancy. An NMOS dummy on x,
+switched on as S_fb opens, takes back the charge that S_fb leaves there. The
+residue bench reads +1.6 mV at tt and -9.4 to +5.5 mV over the five corners in
+the sign-off run of the table above, against +31.7 to +61.0 mV on the same
+cells with the dummy removed (`signoff sim` of the residue bench at each
+corner).
 
 The noise figure is an estimate from .noise of the two static phases, 1 kHz to
 100 GHz, plus kT/C, not a periodic noise analysis. The reset stores the
@@ -109,10 +121,10 @@ cross term that varies as cos(2 pi f 51 ns). Offset and slow noise reach the
 input with the weight 1/G, as VCMX reaches the residue, while white noise keeps
 the power of both samples. The switches, references and next-stage load count
 once in each phase. scripts/noise_estimate.py sums the per-device spectra that
-the noise bench writes, and gives each block's share of the noise power. In
-`signoff sim signoff/elacas.toml noise --corner tt` (125 C, extracted core,
-744.9 uV in all), OTA1 gives 79.2% of the input-referred noise power, GMO 8.6%,
-GMF 4.6%, the bias 3.2% and OTA2 1.6%, and OTA1's input pair alone gives 56%.
+the noise bench writes, and gives each block's share of the noise power. In the sign-off run
+of the table above (tt at 125 C, extracted core, 751.0 uV in all), OTA1 gives
+79.0% of the input-referred noise power, GMO 8.7%, GMF 4.6%, the bias 3.0% and
+OTA2 1.7%, and OTA1's input pair alone gives 59%.
 At one corner the operating point converged only by ngspice's transient
 fallback. The trim code is chosen at 27 C and 1.8 V with the corner's process,
 and held at the corner's own temperature and supply.
