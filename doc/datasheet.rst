@@ -632,7 +632,7 @@ the short-circuit limits of its large-signal sweep by a tanh, since a pair
 steers its whole tail at a large input, and iL(vout) is the integral of the
 output conductance measured at five levels, since the output conductance grows
 near the ends of the range. OTA3's tail scales with the trim code as
-(6 + code) / (6 + extraction code) and its gm as the square root of that.
+(7 + code) / (7 + extraction code) and its gm as the square root of that.
 
 The model bench (scripts/model.py) finds the production code by the procedure
 of section 5, simulates the corner's headline step at that code, and takes

@@ -108,8 +108,8 @@ module elacas_model #(
         return linear >= 0.0 ? high * $tanh(linear / high) : low * $tanh(linear / low);
     endfunction
 
-    // OTA3's tail is 12 base units and 2 units a code step, so it scales as
-    // (6 + tr) / (6 + CODE), and gm3 as its square root. A trim code with an
+    // OTA3's tail is 14 base units and 2 units a code step, so it scales as
+    // (7 + tr) / (7 + CODE), and gm3 as its square root. A trim code with an
     // unknown bit, as from a gate netlist before its first delay, keeps the
     // last known code.
     int  code = CODE;
@@ -120,7 +120,7 @@ module elacas_model #(
             code = tr;
 
     always @(code) begin
-        tail3 = (6.0 + code) / (6.0 + CODE);
+        tail3 = (7.0 + code) / (7.0 + CODE);
         gm3   = GM3 * $sqrt(tail3);
     end
 

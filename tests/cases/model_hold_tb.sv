@@ -49,13 +49,13 @@ module model_hold_tb;
         expected = 0.80 + 2.0 * (1.20 - 1.05);
         check($sformatf("residue %.5f V, expected %.5f V", vout, expected), magnitude(vout - expected) < 2e-3);
 
-        // OTA3 follows the trim code: tail (6 + code) / 10 at CODE 4
+        // OTA3 follows the trim code: tail (7 + code) / 11 at CODE 4
         tr = 3'd0;
-        #1ns check($sformatf("code 0 tail scale %.4f", stage.tail3), magnitude(stage.tail3 - 0.6) < 1e-9);
+        #1ns check($sformatf("code 0 tail scale %.4f", stage.tail3), magnitude(stage.tail3 - 7.0 / 11.0) < 1e-9);
         tr = 3'd7;
-        #1ns check($sformatf("code 7 tail scale %.4f", stage.tail3), magnitude(stage.tail3 - 1.3) < 1e-9);
+        #1ns check($sformatf("code 7 tail scale %.4f", stage.tail3), magnitude(stage.tail3 - 14.0 / 11.0) < 1e-9);
         tr = 3'bx01;
-        #1ns check("an unknown code keeps code 7", magnitude(stage.tail3 - 1.3) < 1e-9);
+        #1ns check("an unknown code keeps code 7", magnitude(stage.tail3 - 14.0 / 11.0) < 1e-9);
 
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);

@@ -11,8 +11,11 @@ The amplifier is a cascade of three five-transistor OTAs with no Miller
 capacitor. Two feedforward transconductors, GMF from the first stage's output
 and GMO from the amplifier's input, drive the output node and place two
 left-half-plane zeros on the two non-dominant poles. A 3-bit trim of OTA3's
-tail current keeps the low zero on the output pole as process and temperature
-move them. The code is a static pin, chosen in production from a measured step.
+tail current keeps the low zero on the output pole as process moves them. The
+code is a static pin, chosen in production from a measured step. The output
+pole also moves with temperature, supply and the output level, which the held
+code can't follow, so the headline settling is met at no corner yet (section
+2 and the frequency plan).
 
 The [datasheet](doc/datasheet.rst) holds the full characteristics, the trim
 procedure, the timed real-number model, the noise estimate and the error
@@ -198,6 +201,7 @@ last line is SIGNOFF PASS is signed off.
 | `make flow` | takes the synthesised logic through the OpenROAD flow and prints its violations and slack |
 | `make ramp` | runs the model's slow residue ramp at every corner and draws its plots (needs matplotlib) |
 | `make plots` | runs the trim and gain benches at every corner and draws the datasheet's plots (needs matplotlib) |
+| `make plan` | runs the frequency plan's linear and real-number models at every corner with GL, G1 and G2 scaled, and writes build/plan/plan.txt |
 | `make test` | builds everything, runs the project's own tests, runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
 
 signoff/pending lists every row that is not met yet, with its best figure, and
@@ -210,5 +214,6 @@ corner, the trim procedure, the model and the error budget.
 
 doc/design_review.rst holds the review findings on the plan with the run that
 covers each. doc/failures.rst holds the design failures met so far, with their
-cause and fix. doc/frequency_plan.rst redoes the amplifier's derivation with the
-sized devices and compares it with the measured loop.
+cause and fix. doc/frequency_plan.rst derives the two zero placements, records
+the integrator placement's sizing on transistors, and gives the plan run on
+the core as built.
