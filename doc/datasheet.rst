@@ -222,101 +222,101 @@ trim code of each corner is the one that the production procedure picks at
    * - dc_gain
      - at least 84
      - dB
-     - 104.1
-     - 95.969
+     - 105
+     - 96.361
      - ff_hot
      - met on the schematic
-     - 95.993
+     - 96.383
      - ff_hot
    * - phase_margin
      - at least 55
      - deg
-     - 76.11
-     - 73.377
+     - 73.88
+     - 71.182
      - ss_cold
      - met on the schematic
-     - 70.959
+     - 69.054
      - ss_cold
    * - settling
      - at most 40
      - ns
-     - 39.45
-     - 90.893
-     - ss_hot
+     - 42.22
+     - 163.46
+     - ff_hot
      - missed on the schematic
-     - 84.163
+     - 165.57
      - ff_hot
    * - gain_error
      - at most 0.05
      - %
-     - 0.04971
-     - 0.22305
+     - 0.04695
+     - 0.27146
      - ff_hot
      - missed on the schematic
-     - 0.1987
+     - 0.23942
      - ff_hot
    * - offset_sigma
      - at most 5
      - mV
-     - 1.629
-     - 1.6289
+     - 1.912
+     - 1.9125
      - tt, sigma of 30 samples
      - met on the schematic
-     - 1.815
+     - 2.264
      - tt, sigma of 30 samples
    * - supply_current
      - at most 1.4
      - mA
-     - 1.38
-     - 1.3798
+     - 1.391
+     - 1.3914
      - tt
      - met on the schematic
-     - 1.3798
+     - 1.3914
      - tt
    * - model_agreement
      - at most 15
      - %
-     - 5.678
-     - 40.839
-     - ff_cold
+     - 12.9
+     - 124.21
+     - ss_hot
      - missed on the schematic
-     - 37.747
-     - ff_cold
+     - 135.54
+     - ss_hot
    * - function_typical
      - at most 0.1
      - %
-     - 0.04138
-     - 0.041375
+     - 0.05742
+     - 0.057416
      - tt
      - met on the schematic
-     - 0.059109
+     - 0.037555
      - tt
    * - function
      - at most 0.1
      - %
-     - 0.3684
-     - 1.1673
+     - 0.4892
+     - 2.0218
      - ff_hot
      - missed on the schematic
-     - 1.0917
+     - 1.7984
      - ff_hot
    * - reset_phase_margin
      - at least 45
      - deg
      - 74.08
-     - 70.826
+     - 70.827
      - ff_hot
      - met on the schematic
-     - 71.569
+     - 71.713
      - ff_hot
    * - powerup
      - at most 0.1
      - %
-     - 0.351
-     - 1.0631
+     - 0.2737
+     - 1.9468
      - ff_hot
      - missed on the schematic
-     - 1.0132
+     - 1.7424
      - ff_hot
    * - logic_bench
      - at most 0
@@ -357,20 +357,20 @@ trim code of each corner is the one that the production procedure picks at
    * - settling_stretch
      - at most 30
      - ns
-     - 39.45
-     - 90.893
-     - ss_hot
+     - 42.22
+     - 163.46
+     - ff_hot
      - missed on the schematic (stretch)
-     - 84.163
+     - 165.57
      - ff_hot
    * - noise_stretch
      - at most 150
      - uV
-     - 744.9
-     - 798.23
+     - 751
+     - 804.79
      - ff_cold temp=125
      - missed on the schematic (stretch)
-     - 815.42
+     - 818.82
      - ff_cold temp=125
    * - switch_ron
      - at most 200
@@ -402,11 +402,11 @@ trim code of each corner is the one that the production procedure picks at
    * - headroom
      - at least 0
      - V
-     - 0.03356
-     - 0.013182
+     - 0.0337
+     - 0.013283
      - ss_cold
      - met on the schematic
-     - 0.013182
+     - 0.013283
      - ss_cold
    * - trim_code
      - at least 1, at most 6
@@ -421,28 +421,37 @@ trim code of each corner is the one that the production procedure picks at
      - at least 84
      - dB
      -
-     - 101.02
-     - tt sample 19
+     - 102.48
+     - tt sample 13
      - met on the schematic
-     - 98.944
+     - 100.66
      - tt sample 4
    * - dc_gain_mismatch_ss_cold
      - at least 84
      - dB
      -
-     - 78.528
-     - ss_cold sample 27
-     - missed on the schematic
-     - 78.675
-     - ss_cold sample 7
+     - 92.155
+     - ss_cold sample 12
+     - met on the schematic
+     - 102.95
+     - ss_cold sample 1
    * - dc_gain_top
      - at least 84
      - dB
-     - 103.1
-     - 95.211
+     - 104.1
+     - 95.889
      - ff_hot
      - met on the schematic
-     - 95.222
+     - 95.899
+     - ff_hot
+   * - output_offset
+     - at least -25, at most 25
+     - mV
+     - 1.611
+     - -9.3867
+     - ff_hot
+     - met on the schematic
+     - -9.3749
      - ff_hot
    * - ctrl_levels
      - at most 0
@@ -470,15 +479,17 @@ dummy removed.
 4.2 Curves
 ----------
 
-The headline step of every corner is plotted below with the code that the
-corner holds. Only tt settles within 40 ns. The hot corners keep a slow tail
-(+0.10% of the step at 60 ns at ff_hot), and ff_cold approaches from below.
+The headline step of every corner is plotted below with the production code
+that the corner holds (the settling row also judges the neighbouring codes that
+the noisy procedure picks). tt and ss_cold settle within 40 ns at that code.
+ss_hot and ff_cold ring slowly about the band, and ff_hot keeps a slow tail
+that starts at +0.05% of the step at 60 ns and crosses to -0.03% near 150 ns.
 
 .. image:: step_corners.png
 
 The loop gain of phase 2 at tt and at the two corners with the least phase
 margin is plotted below, from the two-injection runs of the trim bench at the
-amplifier's input. Below about 100 kHz the plotted gain levels off at 52 to 62
+amplifier's input. Below about 100 kHz the plotted gain levels off at 58 to 63
 dB, far under the amplifier's DC gain times the feedback factor. The break
 lies at the amplifier's input, and GMO's input capacitance, which sees vout
 through the cascode's finite isolation (design failures, item 16), stays on
@@ -497,7 +508,7 @@ every corner, with nominal devices.
 All three plots are drawn by scripts/plot_datasheet.py from
 ``signoff sim signoff/elacas.toml trim --corner CORNER`` and
 ``signoff sim signoff/elacas.toml gain --corner CORNER`` on the extracted core
-(``make plots``), and each names its runs.
+(``make plots``, on the cells of this revision), and each names its runs.
 
 4.3 Control logic
 -----------------

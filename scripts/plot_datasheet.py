@@ -108,16 +108,18 @@ def step_record(directory, code):
 
 
 def step_curve(directory):
-    figures = read_figures(directory / "command.log", ["code", "settle_ns"])
-    code = figures["code"]
+    # The production code's own settling, since settle_ns is the worst of the
+    # codes that the noisy procedure picks.
+    code = read_figures(directory / "command.log", ["code"])["code"]
     if code != int(code):
         raise PlotError(f"{directory}: code {code:g} is not an integer")
     code = int(code)
+    printed = read_figures(directory / "command.log", [f"settle_ns_c{code}"])[f"settle_ns_c{code}"]
     t, vectors = measure.read_wrdata(step_record(directory, code), ["v(phi2)", "v(nload)"], min_rows=100)
     load = vectors["v(nload)"]
     edge = measure.crossing_time(t, vectors["v(phi2)"], "rise")
     settle = measure.settle_time(t, load, edge, load[-1], BAND) * 1e9
-    agree(f"{directory}: settling (ns)", settle, figures["settle_ns"], SETTLE_TOL)
+    agree(f"{directory}: settling (ns)", settle, printed, SETTLE_TOL)
     return code, settle, (t - edge) * 1e9, load
 
 

@@ -93,7 +93,9 @@ def step_case(directory, settle_ns):
     after = np.clip(t - 450e-9, 0, None)
     load = 1.3 - 0.5 * np.exp(-after / 5e-9)
     write_wrdata(directory / "step_c4.txt", "time", t, {"v(phi2)": phi2, "v(nload)": load})
-    (directory / "command.log").write_text(f"code = 4\novershoot_pct = 0.01\nsettle_ns = {settle_ns}\n")
+    # settle_ns is the worst over the picked codes, and settle_ns_c4 the code's own
+    (directory / "command.log").write_text(f"code = 4\novershoot_pct = 0.01\nsettle_ns_c3 = 20.2789\n"
+                                           f"settle_ns_c4 = {settle_ns}\nsettle_ns = 81.1157\n")
 
 
 def test_step_curve(tmp_path):
@@ -108,6 +110,15 @@ def test_step_curve(tmp_path):
 @pytest.mark.parametrize("printed", ["20.2789", "81.1157", "58.1"])
 def test_step_curve_other_run(tmp_path, printed):
     step_case(tmp_path, printed)
+    with pytest.raises(PlotError):
+        plot_datasheet.step_curve(tmp_path)
+
+
+def test_step_curve_needs_the_code_settling(tmp_path):
+    step_case(tmp_path, "58.1")
+    log = tmp_path / "command.log"
+    log.write_text("\n".join(line for line in log.read_text().splitlines()
+                             if not line.startswith("settle_ns_c4")) + "\n")
     with pytest.raises(PlotError):
         plot_datasheet.step_curve(tmp_path)
 
