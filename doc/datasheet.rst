@@ -854,8 +854,9 @@ the model at each corner (``make ramp``), with the decisions of an ideal 1.5-bit
 sub-converter (thresholds at 0.75 and 0.95 V). Each residue is mapped back
 through its decision, a straight line is fitted over the whole ramp, and the
 largest deviation is referred to the input in LSB of a 10-bit converter over
-0.8 V (781 uV). The results of ``make ramp`` on this revision are given
-below.
+0.8 V (781 uV). The results below are from ``make ramp`` on the previous
+revision, before OTA1's and OTA2's mirrors were drawn at 8 um, OTA3 got fourteen
+base units and S_fb its dummy. The ramp was not run again on this revision.
 
 .. list-table::
    :header-rows: 1
