@@ -59,7 +59,8 @@ are simulated from their schematics with estimated wire loads.
        synthesised to sky130_fd_sc_hd)
    * - elacas_amp, elacas
      - the amplifier with its bias and loads, and the whole stage with the
-       dummy on x that takes back S_fb's charge
+       dummy on x that takes back S_fb's charge and the off PMOS on x that
+       returns what the junctions on x leak at 125 C
 
 2. Ports
 ========
@@ -231,38 +232,38 @@ trim code of each corner is the one that the production procedure picks at
    * - phase_margin
      - at least 55
      - deg
-     - 73.88
-     - 71.182
+     - 73.67
+     - 70.926
      - ss_cold
      - met on the schematic
-     - 69.054
+     - 68.798
      - ss_cold
    * - settling
      - at most 40
      - ns
-     - 42.22
-     - 163.46
-     - ff_hot
+     - 42.19
+     - 96.564
+     - ss_hot
      - missed on the schematic
-     - 165.57
+     - 88.003
      - ff_hot
    * - gain_error
      - at most 0.05
      - %
-     - 0.04695
-     - 0.27146
+     - 0.04693
+     - 0.27291
      - ff_hot
      - missed on the schematic
-     - 0.23942
+     - 0.22526
      - ff_hot
    * - offset_sigma
      - at most 5
      - mV
-     - 1.912
+     - 1.913
      - 1.9125
      - tt, sigma of 30 samples
      - met on the schematic
-     - 2.264
+     - 2.2641
      - tt, sigma of 30 samples
    * - supply_current
      - at most 1.4
@@ -276,47 +277,47 @@ trim code of each corner is the one that the production procedure picks at
    * - model_agreement
      - at most 15
      - %
-     - 12.9
-     - 124.21
-     - ss_hot
+     - 13.15
+     - 29.177
+     - ff_cold
      - missed on the schematic
-     - 135.54
+     - 29.568
      - ss_hot
    * - function_typical
      - at most 0.1
      - %
-     - 0.05742
-     - 0.057416
+     - 0.05796
+     - 0.057959
      - tt
      - met on the schematic
-     - 0.037555
+     - 0.029218
      - tt
    * - function
      - at most 0.1
      - %
-     - 0.4892
-     - 2.0218
+     - 0.4895
+     - 2.0401
      - ff_hot
      - missed on the schematic
-     - 1.7984
+     - 1.8155
      - ff_hot
    * - reset_phase_margin
      - at least 45
      - deg
-     - 74.08
-     - 70.827
+     - 74.06
+     - 70.86
      - ff_hot
      - met on the schematic
-     - 71.713
+     - 71.73
      - ff_hot
    * - powerup
      - at most 0.1
      - %
-     - 0.2737
-     - 1.9468
+     - 0.2969
+     - 1.9642
      - ff_hot
      - missed on the schematic
-     - 1.7424
+     - 1.7557
      - ff_hot
    * - logic_bench
      - at most 0
@@ -357,20 +358,20 @@ trim code of each corner is the one that the production procedure picks at
    * - settling_stretch
      - at most 30
      - ns
-     - 42.22
-     - 163.46
-     - ff_hot
+     - 42.19
+     - 96.564
+     - ss_hot
      - missed on the schematic (stretch)
-     - 165.57
+     - 88.003
      - ff_hot
    * - noise_stretch
      - at most 150
      - uV
-     - 751
-     - 804.79
+     - 760.4
+     - 814.7
      - ff_cold temp=125
      - missed on the schematic (stretch)
-     - 818.82
+     - 829.04
      - ff_cold temp=125
    * - switch_ron
      - at most 200
@@ -447,11 +448,11 @@ trim code of each corner is the one that the production procedure picks at
    * - output_offset
      - at least -25, at most 25
      - mV
-     - 1.611
-     - -9.3867
+     - 1.551
+     - -9.5643
      - ff_hot
      - met on the schematic
-     - -9.3749
+     - -9.5404
      - ff_hot
    * - ctrl_levels
      - at most 0
@@ -472,9 +473,9 @@ output offset, and the own row output_offset holds it between -25 and +25 mV, a
 quarter of the sub-converter's 0.1 V redundancy. The offset comes from the
 charge that S_fb leaves on x as it opens. An NMOS dummy on x of S_fb's width,
 turned on by the same edge, takes most of it back. The residue bench reads +1.6
-mV at tt and from -9.4 mV (ff_hot) to +5.5 mV (ss_cold) over the five corners
-in the sign-off run above, against +31.7 to +61.0 mV on the same cells with the
-dummy removed.
+mV at tt and from -9.6 mV (ff_hot) to +5.4 mV (ss_cold) over the five corners
+in the sign-off run above, against +31.7 to +61.0 mV on the cells of the
+previous revision with the dummy removed.
 
 4.2 Curves
 ----------
@@ -482,8 +483,9 @@ dummy removed.
 The headline step of every corner is plotted below with the production code
 that the corner holds (the settling row also judges the neighbouring codes that
 the noisy procedure picks). tt and ss_cold settle within 40 ns at that code.
-ss_hot and ff_cold ring slowly about the band, and ff_hot keeps a slow tail
-that starts at +0.05% of the step at 60 ns and crosses to -0.03% near 150 ns.
+ss_hot and ff_hot keep a positive tail, +0.06 and +0.1% of the step at 60 ns,
+which decays as v2 follows through OTA2 (frequency plan, section 3.3), and
+ff_cold rings slowly about the band.
 
 .. image:: step_corners.png
 
@@ -666,80 +668,80 @@ the model bench of the sign-off run named in section 4.1, are given below.
      - 4
      - 2
      - 2
-     - 5
-     - 5
+     - 4
+     - 4
    * - gm1 (uS)
-     - 126.1
-     - 128.5
-     - 99.53
-     - 154.1
-     - 115
+     - 125.8
+     - 128.2
+     - 99.24
+     - 153.8
+     - 114.5
    * - G1 (uS)
-     - 0.7955
-     - 0.78
-     - 0.7093
-     - 0.9251
-     - 0.8762
+     - 0.7887
+     - 0.7718
+     - 0.7101
+     - 0.9118
+     - 0.8784
    * - C1 (pF)
-     - 0.3858
-     - 0.3918
+     - 0.3798
+     - 0.3872
+     - 0.3784
+     - 0.3851
      - 0.3848
-     - 0.391
-     - 0.3904
    * - gm2 (uS)
-     - 128.5
-     - 134
-     - 100.4
-     - 158.4
-     - 115.3
+     - 128.1
+     - 133.5
+     - 100.1
+     - 158.1
+     - 114.8
    * - G2 (uS)
-     - 0.8272
-     - 0.8326
-     - 0.7276
-     - 0.9703
-     - 0.8821
+     - 0.8224
+     - 0.8257
+     - 0.7331
+     - 0.9578
+     - 0.8887
    * - C2 (pF)
-     - 1.462
-     - 1.635
-     - 1.631
-     - 1.302
-     - 1.3
+     - 1.454
+     - 1.626
+     - 1.621
+     - 1.294
+     - 1.292
    * - gm3 (uS)
-     - 667.9
-     - 528.9
-     - 466.2
-     - 877.6
-     - 642.6
+     - 709.3
+     - 604.9
+     - 503.4
+     - 883.5
+     - 646.1
    * - gmf (uS)
-     - 2835
-     - 2906
-     - 2169
-     - 3514
-     - 2476
+     - 2834
+     - 2905
+     - 2168
+     - 3513
+     - 2474
    * - gmo (uS)
      - 5308
-     - 5197
+     - 5199
      - 4066
-     - 6486
-     - 4619
+     - 6487
+     - 4616
    * - GL at 0.5 V (uS)
-     - 72.49
-     - 47.94
-     - 81.34
-     - 79.83
-     - 118.4
+     - 75.88
+     - 52.55
+     - 86.05
+     - 81.92
+     - 124.3
    * - GL at 0.9 V (uS)
-     - 62.26
-     - 48.12
-     - 56.41
-     - 71.96
-     - 78.32
+     - 63.96
+     - 51.39
+     - 58.29
+     - 72.79
+     - 79.72
    * - GL at 1.3 V (uS)
-     - 81.75
-     - 75.46
-     - 85.27
-     - 87.35
-     - 118
+     - 82.89
+     - 76.72
+     - 86.65
+     - 87.41
+     - 118.4
    * - Cs (pF)
      - 0.9998
      - 1.128
@@ -753,55 +755,58 @@ the model bench of the sign-off run named in section 4.1, are given below.
      - 0.4394
      - 0.4398
    * - Cx (pF)
-     - 0.5965
-     - 0.6176
-     - 0.5897
-     - 0.6166
-     - 0.6146
+     - 0.5951
+     - 0.617
+     - 0.5884
+     - 0.6152
+     - 0.6144
    * - CL (pF)
-     - 2.063
-     - 2.375
-     - 2.303
-     - 1.845
-     - 1.868
+     - 2.08
+     - 2.364
+     - 2.301
+     - 1.874
+     - 1.883
    * - feedback factor
-     - 0.2384
-     - 0.2441
-     - 0.2471
-     - 0.2271
-     - 0.2274
+     - 0.2386
+     - 0.2442
+     - 0.2473
+     - 0.2272
+     - 0.2275
    * - OTA3 limit, high (uA)
-     - 98.03
-     - 44.6
-     - 75
-     - 116
-     - 111.8
+     - 111.9
+     - 58.29
+     - 87.52
+     - 122.6
+     - 116.7
    * - OTA3 limit, low (uA)
-     - -132.7
-     - -115.1
-     - -94.74
-     - -159.4
-     - -150.7
+     - -139.2
+     - -120.9
+     - -101.2
+     - -153.1
+     - -146.8
    * - GMO limit, high (uA)
-     - 597.9
-     - 447.9
-     - 562.8
-     - 617.7
-     - 699.2
+     - 599.8
+     - 449.4
+     - 564.8
+     - 619.5
+     - 701.8
    * - GMO limit, low (uA)
-     - -655.9
-     - -568.1
-     - -548.8
-     - -728
-     - -607.7
+     - -654
+     - -566.6
+     - -546.8
+     - -726.1
+     - -605.2
 
 The agreement at each corner is given below. The model reproduces the hot
-corners' slow tail (+0.063% against +0.065% of the step at 60 ns at ss_hot),
-but at the cold corners the transistors' tail stays more negative, and the
-model rings less at 30 to 40 ns because its first-order stages have no mirror
-pole. Since the tail lies close to the 0.03% band, a difference of 0.01% in
-it moves the crossing by tens of ns. The row is met at tt and ff_hot and missed
-at the other three corners (design failures, item 19).
+corners' tail at 60 ns (+0.063% of the step against +0.062% for the
+transistors at ss_hot, +0.091% against +0.095% at ff_hot), but its tail decays
+more slowly after that (+0.046% against +0.035% at 80 ns at ss_hot). At
+ff_cold the transistors' tail stays more negative (-0.029% against -0.015% at
+60 ns), and at tt the model rings less at 30 to 40 ns because its first-order
+stages have no mirror pole. Since the tail lies close to the 0.03% band, a
+difference of 0.01% in it moves the crossing by tens of ns. The row is met at
+tt and ss_cold and missed at the other three corners (design failures, item
+19).
 
 .. list-table::
    :header-rows: 1
@@ -815,39 +820,39 @@ at the other three corners (design failures, item 19).
      - Model's peak (%)
    * - tt
      - 4
-     - 39.5
-     - 37.2
-     - 5.7
-     - 15.7
-     - 14.8
+     - 38.7
+     - 33.7
+     - 13.1
+     - 15.4
+     - 15.1
    * - ss_cold
      - 2
-     - 48.6
-     - 37.1
-     - 23.6
-     - 17.7
-     - 17.0
+     - 39.3
+     - 38.3
+     - 2.5
+     - 17.6
+     - 17.1
    * - ss_hot
      - 2
-     - 90.9
-     - 109.4
-     - 20.3
-     - 15.4
-     - 14.9
+     - 86.9
+     - 105.5
+     - 21.4
+     - 15.3
+     - 15.0
    * - ff_cold
-     - 5
-     - 63.5
-     - 37.6
-     - 40.8
-     - 15.5
-     - 14.6
+     - 4
+     - 58.6
+     - 41.5
+     - 29.2
+     - 14.9
+     - 14.9
    * - ff_hot
-     - 5
-     - 88.1
-     - 98.6
-     - 11.9
-     - 12.2
-     - 12.6
+     - 4
+     - 85.0
+     - 98.2
+     - 15.5
+     - 12.0
+     - 12.8
 
 A slow ramp of 1000 conversions over the input range, 0.5 to 1.3 V, runs on
 the model at each corner (``make ramp``), with the decisions of an ideal 1.5-bit
@@ -856,7 +861,8 @@ through its decision, a straight line is fitted over the whole ramp, and the
 largest deviation is referred to the input in LSB of a 10-bit converter over
 0.8 V (781 uV). The results below are from ``make ramp`` on the previous
 revision, before OTA1's and OTA2's mirrors were drawn at 8 um, OTA3 got fourteen
-base units and S_fb its dummy. The ramp was not run again on this revision.
+base units, S_fb its dummy and x its leakage balance. The ramp was not run
+again on this revision.
 
 .. list-table::
    :header-rows: 1
@@ -938,36 +944,36 @@ in section 4.1 with the extracted core, is given below, input-referred.
      - Switches, references, load (uV)
      - Total (uV)
    * - tt
-     - 745
+     - 755
      - 83
      - 40
-     - 751
+     - 760
    * - ss_cold
-     - 688
+     - 680
      - 78
      - 45
-     - 694
+     - 686
    * - ss_hot
-     - 688
+     - 680
      - 78
      - 45
-     - 694
+     - 686
    * - ff_cold
-     - 799
+     - 809
      - 88
      - 39
-     - 805
+     - 815
    * - ff_hot
-     - 787
+     - 797
      - 88
-     - 43
-     - 793
+     - 42
+     - 803
 
 OTA1's thermal noise over the loop's wide band dominates. The stretch row
 (150 uV) is missed.
 
 The share of each block in the input-referred noise power at tt and 125 C is
-given below, from the noise bench of the same sign-off run (751.0 uV in all).
+given below, from the noise bench of the same sign-off run (760.4 uV in all).
 scripts/noise_estimate.py places every device in its block by the nets on its
 terminals, which the extraction keeps while it renumbers the devices, and
 reports a device that fits no block as unknown. The bench prints each share as
@@ -979,11 +985,11 @@ noise_share_BLOCK_pct and lists the five largest devices in its log.
    * - Block
      - Share of noise power (%)
    * - OTA1
-     - 78.97
+     - 79.09
    * - GMO
-     - 8.74
+     - 8.69
    * - GMF
-     - 4.63
+     - 4.60
    * - Bias
      - 3.03
    * - OTA2
@@ -991,17 +997,17 @@ noise_share_BLOCK_pct and lists the five largest devices in its log.
    * - OTA3 and trim
      - 1.42
    * - kT/C
-     - 1.22
+     - 1.19
    * - Switches, next stage's included
-     - 0.25
+     - 0.24
    * - Bench resistors (references, input, clocks)
-     - 0.04
+     - 0.0345
    * - Control logic
-     - 0.005
-   * - Unknown (S_fb's dummy in this run, listed with the switches since)
-     - 0.0002
+     - 0.0052
+   * - Unknown
+     - 0
 
-Four of the five largest devices are OTA1's. Its input pair gives 58.8%
+Four of the five largest devices are OTA1's. Its input pair gives 58.9%
 (32.6% from the device on x, 26.3% from the one on VCMX) and its PMOS mirror
 18.8%. The fifth is GMO's input device on VCMX (2.9%). OTA1's gm and load are
 therefore the lever on the noise.
@@ -1030,16 +1036,16 @@ the sign-off run named in section 4.1 with the extracted core.
    * - static gain error, measured
      - (loop gain share)
      - 0.0293
-     - 0.1697 at ff_hot
+     - 0.1706 at ff_hot
      - gain_error row x 0.5 V / 0.8 V; holds the loop gain, the feedthrough and the signal-dependent charge injection
    * - incomplete settling
      - 0.03
-     - 0.0034
-     - 0.0675 at ff_hot
+     - 0.0042
+     - 0.0986 at ff_hot
      - step error, at the production code, 47.5 ns after phi2 rises, when the next stage samples, against the end of a 300 ns phase 2
    * - capacitor mismatch
      - 0.03
-     - 0.0206
+     - 0.0230
      - tt only
      - one sigma of the gain error over 30 mismatch samples (offset bench) x 0.5 V / 0.8 V
    * - kT/C, with charge injection in the static gain error
@@ -1049,22 +1055,22 @@ the sign-off run named in section 4.1 with the extracted core.
      - two times the kT/C part of the noise estimate at 125 C, one sigma
    * - sum of the measured shares, without the amplifier's noise
      - 0.1
-     - 0.0741
-     - 0.2799 at ff_hot
+     - 0.0773
+     - 0.3142 at ff_hot
      - static gain error, settling, mismatch and kT/C added at each corner
    * - amplifier noise, not in the budget
      -
-     - 0.1863
-     - 0.1997 at ff_cold
+     - 0.1887
+     - 0.2022 at ff_cold
      - two times the amplifier part of the noise estimate at 125 C, one sigma
 
 The loop gain and the capacitor mismatch stay within their shares, and kT/C
 uses all of its share. The static gain error exceeds the loop gain's share at
 every corner but ss_cold, and the incomplete settling exceeds its share at
-ff_hot, where the slow tail is still 0.07% of full scale when the next stage
+ff_hot, where the slow tail is still 0.1% of full scale when the next stage
 samples. Added at each corner, the measured shares stay within 0.1% of full
-scale at tt and ss_cold, and exceed it at ss_hot (0.116%), ff_cold (0.103%)
-and ff_hot (0.280%). The
+scale at tt (0.077%) and ss_cold (0.061%), and exceed it at ss_hot (0.113%),
+ff_cold (0.106%) and ff_hot (0.314%). The
 amplifier's own noise, which the budget does not list, is larger than all of
 them.
 
@@ -1087,10 +1093,10 @@ configuration, signoff/elacas_core.toml.
 The items below are open and stand on signoff/pending with their best
 figures.
 
-* settling: 163.5 ns at ff_hot (code 6 of the set 3 to 6), 69.7 ns at ff_cold, 66.4 ns at ss_cold, 59.4 ns at ss_hot, 42.2 ns at tt (code 6 of the set 2 to 6), extracted core; the doublet placement leaves a tail that moves with GL, and at the true residue levels ff_hot adds a slow -0.03% part; the integrator placement did not hold the phase margin and DC gain rows with the settling within the supply row (design failures, items 13 and 21)
-* gain_error: 0.271% at ff_hot, 0.097% at ss_hot, 0.058% at ff_cold, 0.047% at tt, extracted core; GMO's input capacitance is seen through the cascode's finite isolation, and the drawn coupling from oo and fo to vout was cut without effect (design failures, item 16)
-* function: 2.02% at ff_hot, 1.16% at ss_hot, 0.49% at tt, extracted core; after an input below or above the range v2 winds up and OTA2 brings it back through the slow path, and the residues at their true levels since the offset fix read more of it (design failures, items 14 and 20)
-* powerup: 1.95% at ff_hot, 1.07% at ss_hot, 0.27% at tt, extracted core; the out-of-range conversions after the supply ramp wind v2 up as in the function row
-* model_agreement: 124.2% at ss_hot, 31.8% at ff_hot, 29.6% at ff_cold, 12.9% at tt, 2.4% at ss_cold, extracted core; the model's tail and the transistors' differ by hundredths of a percent of the step, which moves the 0.03% crossing by tens of ns (design failures, item 19)
-* trim_noise_choice: averaged over 10,000 conversions, neighbouring codes read 2.07 (ss), 2.47 (tt) and 3.16 (ff) times the reading's noise apart, against the three times that the procedure needs, and 44% of noisy trials at ss and tt pick the noiseless code
+* settling: 96.6 ns at ss_hot (code 0 of the set 0 to 4), 92.3 ns at ff_hot (code 3 of 3 to 6), 69.6 ns at ff_cold, 66.2 ns at ss_cold, 42.2 ns at tt (code 6 of 2 to 6), extracted core; the doublet placement leaves a tail of the error that GMO and GMF hold while v2 lags, 0.05 to 0.1% of the step and largest hot; the integrator placement did not hold the phase margin and DC gain rows with the settling within the supply row (design failures, items 13, 21 and 23; frequency plan, section 3.3)
+* gain_error: 0.273% at ff_hot, 0.101% at ss_hot, 0.059% at ff_cold, 0.047% at tt, extracted core; GMO's input capacitance is seen through the cascode's finite isolation, worst toward the bottom of the range, and the drawn coupling from oo and fo to vout was cut without effect (design failures, item 16)
+* function: 2.04% at ff_hot, 1.17% at ss_hot, 0.49% at tt, extracted core; after an input below or above the range v2 winds up and OTA2 brings it back through the slow path, and the clipped output kicks vb and vbc; ideal bounds on v1 and v2 left 0.58% at ff_hot (design failures, items 14 and 20)
+* powerup: 1.96% at ff_hot, 1.08% at ss_hot, 0.30% at tt, extracted core; the out-of-range conversions after the supply ramp wind v2 up as in the function row
+* model_agreement: 29.2% at ff_cold, 21.4% at ss_hot, 15.5% at ff_hot, 13.1% at tt, 2.5% at ss_cold, extracted core; the model's tail and the transistors' differ by hundredths of a percent of the step, which moves the 0.03% crossing by tens of ns (design failures, item 19)
+* trim_noise_choice: averaged over 10,000 conversions, neighbouring codes read 2.07 (ss), 2.49 (tt) and 3.19 (ff) times the reading's noise apart, against the three times that the procedure needs, and 49% of noisy trials at ss and 50% at tt pick the noiseless code
 * crossing_ff_hot_high_rc: headroom -36.7 mV at ff, 125 C, 1.7 V with high resistors and capacitors (GMF's and GMO's output cascodes at a 0.5 V output), a run outside CI on the first circuit; the poly level shift follows the resistor corner, and no single value also keeps GMO's pair saturated at ss with low resistors (design failures, item 18)

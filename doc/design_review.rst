@@ -335,7 +335,12 @@ after the sign-off run named in the README's results table.
        in three steps and two variants (frequency plan, sections 1 and 2;
        failures, item 21). None met the settling, phase margin and DC gain
        rows together within the supply row, so the core keeps the doublet
-       placement with faster mirrors in OTA1 and OTA2
+       placement with faster mirrors in OTA1 and OTA2. Reading the step's
+       internal nodes found a second cause at the hot corners: the summing
+       node's junctions leaked about 0.44 nA, and the output drifted by
+       1.1 mV/us; an off PMOS on x now returns that current (failures, item
+       23). The tail left is the error that GMO and GMF leave while v2 lags
+       (frequency plan, section 3.3)
      - ``make plan`` (frequency plan, section 3) and the trim bench at every
        corner
      - open, settling on the pending list

@@ -209,15 +209,16 @@ the slow path. The settling row stays on the pending list with its figures.
 
 The trim bench now judges every code that the noisy procedure picks, and the
 residues sit at their true levels since the offset fix (item 20). On the core
-of item 21 the sign-off run reads 42.2 ns at tt (code 6 of the set 2 to 6),
+of item 21 the sign-off run read 42.2 ns at tt (code 6 of the set 2 to 6),
 66.4 ns at ss_cold (code 4 of 0 to 4), 59.4 ns at ss_hot (code 0), 69.7 ns at
 ff_cold and 163.5 ns at ff_hot (code 6 of 3 to 6). At ff_hot the step at the
-production code reads +0.048% at 60 ns and -0.029% at 150 ns, a second and
-slower part of the tail that appeared when the headline step moved from 1.34
-to 1.30 V. The trim bench's step deck on the schematic cells with the dummy
-removed settled codes 4 and 6 at ff_hot in 84.7 and 72.4 ns, with it in 142.4
-and 161.2 ns, and an ideal charge pulse in its place moved the tt figures as the
-dummy did, so the level and not the dummy sets it.
+production code read +0.048% at 60 ns and -0.029% at 150 ns. That second,
+slower part was first put down to the residue level, from an ideal charge
+pulse in place of S_fb's dummy at tt. It was the summing node's leakage, which
+is negligible at tt, and item 23 gives its cause and fix. Since that fix the
+hot corners keep the tail alone, and the frequency plan (section 3.3) gives
+its size from the blocks bench: the error that GMO and GMF leave while v2
+lags is 0.05 to 0.1% of the step, above the band at every corner.
 
 14. Windup after an input below the range (open)
 ================================================
@@ -244,6 +245,28 @@ inner loads, was tried with the integrator placement (item 21): its third step,
 with C2 of 0.58 pF and OTA2 at 38 uA, read 0.63% at tt, 0.11% at ss_cold and
 0.31% at ff_hot on the residue bench (schematic cells, outside CI), so it cured
 ff_hot but not tt, and that core failed other rows.
+
+Part of the issue's first lever was tried as a bound. Ideal clamps, behavioural
+current sources of 2 mS beyond the window in a diagnostic copy outside the
+product, held v1 within 0.15 V of vb and v2 within 0.15 V of vb3. The residue
+bench on the schematic cells then read 0.58% at ff_hot (1.83% without them),
+0.33% at ss_hot (0.98%) and 0.33% at tt (0.42%). The internal nodes of that
+run at ff_hot show why the bound is not enough. v2 must still come back about
+0.18 V from the window's edge at OTA2's slew of about 5 mV/ns, and the clipped
+output kicks the bias lines: vbc by -60 and +70 mV and vb by -13 mV, each back
+within 50 to 100 ns. vb is GMF's reference, so 10 mV on it is a 25 uA error
+at the output. After the over-range input the residue still read 4.6 mV from
+the mean. A bound that helps would have to be narrower than the inner nodes'
+own travel over the corners, and vb and vbc would have to hold while the output
+clips. None was built.
+
+The residue bench was also run on the three steps of the integrator placement
+(item 21), on the schematic cells of their time without S_fb's dummy (outside
+CI). The function row read 1.86, 1.19 and 0.31% at ff_hot and 0.66, 0.14 and
+0.63% at tt, against 1.80% and 0.41% for the core as built on the same
+harness, and the powerup bench read 1.96, 1.22 and 0.30% at ff_hot and 0.65,
+0.12 and 0.61% at tt. v2 still ran from 0 V to 1.72 V in every step, so the smaller inner
+loads shorten the recovery at some corners but bound nothing.
 
 The function and powerup rows stay on the pending list.
 
@@ -282,6 +305,23 @@ prints and bounds at 0.1 fF per um of cascode width. The gain error did not
 move (0.2221% at ff_hot against 0.2230%), and the old extraction with both
 capacitors deleted read 0.2230% as well, so this coupling is not the cause
 (``signoff sim`` of the gainerr bench at ff_hot in a copy of the tree).
+
+Part of the error belongs to the bottom of the range. The gainerr bench takes
+its lower level at 0.5 V, where the output cascodes of GMO and GMF run closest
+to the edge of saturation. With the lower input at 0.70, 0.75 and 0.80 V (an
+output of 0.49, 0.59 and 0.69 V, upper output 1.29 V) the same bench read
+0.24, 0.18 and 0.14% at ff_hot (schematic cells, outside CI). So about 0.1% of
+the figure comes from the lowest 0.2 V of the range and the rest is spread
+over it. Because the error grows that steeply there, the row also moves with
+the output offset, which shifts the lower level: a dummy that moved the offset
+by 3.6 mV moved the figure at tt by 0.013% (item 23).
+
+The three steps of the integrator placement (item 21) were run on the gainerr
+bench as well, each on the schematic cells of its time without S_fb's dummy
+(outside CI). At ff_hot they read 0.189, 0.164 and 0.129%, against 0.239% for
+the core as built on the same cells, and at tt 0.000, 0.022 and 0.003%. No
+step brings ff_hot near 0.05%, and each keeps the cascodes of the core as
+built.
 
 The gain_error row stays on the pending list.
 
@@ -349,8 +389,12 @@ list with its figures.
 
 On the core of item 21, with the residues at their true levels, the sign-off
 run reads 12.9% at tt, 2.4% at ss_cold, 124% at ss_hot, 29.6% at ff_cold and
-31.8% at ff_hot. The transistors' tail now carries the slow part that item 13
-describes, which the model's first-order stages do not have.
+31.8% at ff_hot. The transistors' tail then carried the drift of the summing
+node's leakage (item 23), which the model does not have. With that leakage
+balanced, the sign-off run reads 13.1% at tt, 2.5% at ss_cold, 21.4% at ss_hot,
+29.2% at ff_cold and 15.5% at ff_hot. The model's tail at 60 ns now lies within
+0.004% of the transistors' at both hot corners, but decays more slowly after
+it.
 
 20. Output offset from the charge of S_fb
 =========================================
@@ -494,3 +538,44 @@ units. The residual at 60 ns then rose from +0.05 to +0.24% at ss_hot and from
 76 to 117 ns (step deck on the schematic cells, outside CI). vbc is still a
 slow node inside the signal path (item 10), so its branch stays at 40 uA and
 the supply row keeps about 9 uA of margin.
+
+23. Leakage of the summing node at 125 C
+========================================
+
+At ff_hot the headline step read +0.048% at 60 ns and -0.029% at 150 ns
+(item 13). The internal nodes of the trim bench's step deck at ff_hot with
+code 6 (schematic cells, outside CI) showed x, v1 and v2 still to within
+0.03 mV from 130 ns on, while vout rose at 1.1 uV/ns to the end of the 300 ns
+phase. With x still, only a current out of x moves vout, through Cf. An
+operating point of the devices on x at ff_hot (not committed) read 387 pA
+from the dummy's two n+ junctions to the substrate and 41 pA net from S_fb,
+whose n+ junction leaks 193 pA and whose p+ junction returns 137 pA. These are
+the kit's junction models, the same at ss_hot as at ff_hot and about 2 pA at
+27 C. The trim bench takes the final value at the end of its 300 ns phase, so
+it read the drift as a tail: at ff_hot a slow negative part, and at ss_hot a
+drift that met the tail's positive sign and shortened the figure. In a 47.5
+ns phase 2 the drift is about 50 uV.
+
+An off PMOS now sits on x with both junctions on x and its gate and n-well on
+vdd (W = 28 um, L = 0.15 um). Its p+ junctions return what the n+ junctions of
+S_fb and the dummy leak beyond S_fb's own p+ junction, and its gate does not
+move, so it adds no charge at the clock's edges. In the step deck with W = 29
+um the drift fell to -0.04 uV/ns at ff_hot and -0.13 uV/ns at ss_hot, and the
+stage bench's offset stayed within 0.2 mV of its value without it.
+
+A narrower, longer dummy was tried first (W = 6 um, L = 0.45 to 1 um, with a
+PMOS of W = 12 um). It balanced the leakage as well, but its charge moved the
+output offset by up to 18 mV, and the sign-off run read the gain error at tt
+as 0.060% against 0.047%, because the offset moved the gainerr bench's lower
+level further into the bottom of the range (item 16). Not kept.
+
+The sign-off run of this revision reads the settling at 42.2 ns at tt (code 6
+of the set 2 to 6), 66.2 ns at ss_cold (code 4 of 0 to 4), 96.6 ns at ss_hot
+(code 0 of 0 to 4; 86.9 ns at the production code 2), 69.6 ns at ff_cold (code
+6 of 3 to 6) and 92.3 ns at ff_hot (code 3 of 3 to 6; 85.0 ns at the
+production code 4), against 163.5 ns at ff_hot and 59.4 ns at ss_hot before.
+model_agreement moved from 124.2 to 21.4% at ss_hot and from 31.8 to 15.5% at
+ff_hot. The other rows moved little: function 2.04% at ff_hot (2.02% before),
+powerup 1.96% (1.95%), the noise estimate 760 uV at tt (751 uV), the output
+offset -9.6 to +5.4 mV (-9.4 to +5.8 mV) and the gain error 0.047% at tt.
+

@@ -305,3 +305,76 @@ linear model's figures at nominal scaling are also far from the trim bench's
 on the same core, because its first-order stages carry no mirror poles and
 large-signal limits. The run shows the placement's dependence on GL, not the
 transistors' settling, which the trim bench gives.
+
+3.3 The tail that the fast paths leave
+--------------------------------------
+
+The trim bench's step deck shows where the doublet placement's tail comes
+from. At ss_hot with code 1 (schematic cells with the summing node's leakage
+balanced, a run outside CI), x is within 0.1 mV of its final value by 60 ns,
+v1 within 1.2 mV and the output within about 0.05% of the step, but v2 still
+has 4.2 mV to move, and it moves through OTA2 into C2 for another 200 ns. Until it has moved, OTA3 holds
+its old current, and the output's new current (GL times the step, and the
+change of the loads' currents with the level) must come from GMO and from
+GMF through OTA1. That takes a static error at x of GL dvout / (gmo + A1
+gmf), so the output's error while v2 lags is
+
+   e = GL / (beta (gmo + A1 gmf))
+
+of the step, with A1 = gm1 / G1. The trim moves how fast v2 follows, which
+cancels this part of the tail at the 27 C, 1.8 V point of each process, but
+not its size, and GL, A1 and gmf all move with temperature. The blocks bench
+at code 4 (schematic cells of this revision, held output of 0.9 V, runs
+outside CI) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - GL
+     - A1
+     - gmf
+     - gmo
+     - e
+   * - tt
+     - 64.5 uS
+     - 160
+     - 2.88 mS
+     - 5.40 mS
+     - 0.057%
+   * - ss_cold
+     - 57.5 uS
+     - 166
+     - 2.97 mS
+     - 5.30 mS
+     - 0.047%
+   * - ss_hot
+     - 59.2 uS
+     - 140
+     - 2.21 mS
+     - 4.14 mS
+     - 0.078%
+   * - ff_cold
+     - 73.7 uS
+     - 169
+     - 3.57 mS
+     - 6.59 mS
+     - 0.050%
+   * - ff_hot
+     - 79.7 uS
+     - 130
+     - 2.52 mS
+     - 4.70 mS
+     - 0.098%
+
+with beta of 0.241 to 0.244 from the same runs. The error is above the 0.03% band at every corner, so
+every corner waits for v2, and the hot corners, where it is largest, read
++0.05 to +0.08% at 60 ns whatever the code (design failures, items 13 and
+23). For the tail to stay inside the band without the slow
+path, (gmo + A1 gmf) / GL must grow about three times at the hot corners.
+Within the 1.4 mA row that leaves the inner stages' gain and the output
+conductance. A1 is set by OTA1's PMOS mirror, whose pole already lies near
+the crossover (section 2). GL is set by the PMOS loads of GMO, GMF and OTA3 at
+L = 0.5 um, which can't take cascodes within a 1.7 V supply at a 1.45 V
+output, and at L = 0.75 um they halved the drift but cost the trim its range
+and tt its 40 ns (design failures, item 13).
