@@ -4,6 +4,9 @@
 
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# every tool run of the build fails with the tool's name once its time is up
+BOUNDED := bash scripts/bounded.sh
+
 .PHONY: all step test unit signoff clean
 
 all: logic layout step

@@ -6,4 +6,4 @@
 
 # The bench removes build/flow and runs the whole flow on every call.
 flow: logic
-	python3 scripts/flow.py
+	$(BOUNDED) flow.py 3600 python3 scripts/flow.py
