@@ -193,7 +193,9 @@ The build needs the SKY130 PDK under $PDK_ROOT, ngspice, Yosys, Icarus Verilog,
 OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, KLayout's Python module
 (the klayout package), Python 3 with NumPy and pytest, and `signoff`, the sign-off command that the project needs and does not
 contain. `signoff` judges every row of the specification. Only a run whose
-last line is SIGNOFF PASS is signed off.
+last line is SIGNOFF PASS is signed off. Every tool run of the build goes
+through scripts/bounded.sh, which ends it after a time limit and fails with
+the tool's name, and runs a Yosys synthesis that timed out once more.
 
 | Command | What it does |
 |---|---|
