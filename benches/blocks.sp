@@ -27,7 +27,7 @@ Vtr2b tr2_b 0 {vdd*(1-bit2)}
 * source drives x.
 
 Iref  vdd iref {10u*iref_scale}
-xamp  xin vcmx vout iref tr0 tr1 tr2 tr0_b tr1_b tr2_b vdd 0 elacas_amp
+xamp  xin vcmx vout iref tr0 tr1 tr2 tr0_b tr1_b tr2_b 0 vdd vdd 0 elacas_amp
 XCS1  xn cb   sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
 XCS2  xn cb   sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
 XCF   xn vout sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65 MF=1
@@ -39,7 +39,7 @@ Vinj  xin xn dc 0 ac 1
 * The same loop driven from Cs's bottom plate, for the closed-loop gain that
 * sets the effective Cf with the amplifier's own coupling from vout to x.
 Irefc vdd irefc {10u*iref_scale}
-xampc xc vcmx voutc irefc tr0 tr1 tr2 tr0_b tr1_b tr2_b vdd 0 elacas_amp
+xampc xc vcmx voutc irefc tr0 tr1 tr2 tr0_b tr1_b tr2_b 0 vdd vdd 0 elacas_amp
 XCS1c xc cbc   sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
 XCS2c xc cbc   sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
 XCFc  xc voutc sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65 MF=1
@@ -58,7 +58,7 @@ Vcbc  cbc 0 dc 0.85 ac 1
 * current into the driven node is that node's conductance.
 
 .subckt blocks_loop x vout iref vcmx cb tr0 tr1 tr2 tr0_b tr1_b tr2_b vdd
-xamp  x vcmx vout iref tr0 tr1 tr2 tr0_b tr1_b tr2_b vdd 0 elacas_amp
+xamp  x vcmx vout iref tr0 tr1 tr2 tr0_b tr1_b tr2_b 0 vdd vdd 0 elacas_amp
 XCS1  x cb   sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
 XCS2  x cb   sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
 XCF   x vout sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65 MF=1
@@ -114,7 +114,7 @@ xpoo  vouto       blocks_port drive=1
 * into its node.
 
 Irefl vdd irefl {10u*iref_scale}
-xls   xls_x vcmx xls_o irefl tr0 tr1 tr2 tr0_b tr1_b tr2_b vdd 0 elacas_amp
+xls   xls_x vcmx xls_o irefl tr0 tr1 tr2 tr0_b tr1_b tr2_b 0 vdd vdd 0 elacas_amp
 Vhx   xls_x    xls_sx 0
 Vswx  xls_sx   0      0
 Vh1   xls.v1   xls_s1 0
@@ -131,6 +131,8 @@ XCSu  csu 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
 Vcsu  csu 0 dc 0.85 ac 1
 XCFu  cfu 0 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65 MF=1
 Vcfu  cfu 0 dc 0.85 ac 1
+XCCu  ccu 0 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
+Vccu  ccu 0 dc 0.9 ac 1
 
 .control
 * inner stages' gain well above their poles, for the stage capacitances
@@ -142,6 +144,7 @@ let a2 = mag(v(xamp.v2) / v(xamp.v1))
 let w10 = 2 * pi * 10e6
 let cs_pf = 2 * imag(-i(vcsu)) / w10 * 1e12
 let cf_pf = imag(-i(vcfu)) / w10 * 1e12
+let cc_pf = imag(-i(vccu)) / w10 * 1e12
 let cxx_pf = imag(-i(v.xpxx.vport) / v(xx)) / w10 * 1e12
 let cx_pf = cxx_pf - cs_pf - cf_pf
 
@@ -205,9 +208,11 @@ echo "v2_100mhz_im = $&b2_im"
 let cs_pf = ac1.cs_pf
 let cf_pf = ac1.cf_pf
 let cx_pf = ac1.cx_pf
+let cc_pf = ac1.cc_pf
 let co_pf = ac2.co_pf
 echo "cs_pf = $&cs_pf"
 echo "cf_pf = $&cf_pf"
+echo "cc_pf = $&cc_pf"
 echo "cx_pf = $&cx_pf"
 echo "co_pf = $&co_pf"
 

@@ -23,7 +23,7 @@ Vtr2b tr2_b 0 {vdd}
 
 * output at 0.5 V
 Iref0 vdd iref0 {10u*iref_scale}
-xamp0 xin0 vcmx vout0 iref0 tr0 tr1 tr2 tr0_b tr1_b tr2_b vdd 0 elacas_amp
+xamp0 xin0 vcmx vout0 iref0 tr0 tr1 tr2 tr0_b tr1_b tr2_b 0 vdd vdd 0 elacas_amp
 XCS10 xn0 cb sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
 XCS20 xn0 cb sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
 XCF0  xn0 vout0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
@@ -34,7 +34,7 @@ Vinj0 xin0 xn0 dc 0 ac 1
 
 * output at 0.7 V
 Iref1 vdd iref1 {10u*iref_scale}
-xamp1 xin1 vcmx vout1 iref1 tr0 tr1 tr2 tr0_b tr1_b tr2_b vdd 0 elacas_amp
+xamp1 xin1 vcmx vout1 iref1 tr0 tr1 tr2 tr0_b tr1_b tr2_b 0 vdd vdd 0 elacas_amp
 XCS11 xn1 cb sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
 XCS21 xn1 cb sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
 XCF1  xn1 vout1 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
@@ -45,7 +45,7 @@ Vinj1 xin1 xn1 dc 0 ac 1
 
 * output at 0.9 V
 Iref2 vdd iref2 {10u*iref_scale}
-xamp2 xin2 vcmx vout2 iref2 tr0 tr1 tr2 tr0_b tr1_b tr2_b vdd 0 elacas_amp
+xamp2 xin2 vcmx vout2 iref2 tr0 tr1 tr2 tr0_b tr1_b tr2_b 0 vdd vdd 0 elacas_amp
 XCS12 xn2 cb sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
 XCS22 xn2 cb sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
 XCF2  xn2 vout2 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
@@ -56,7 +56,7 @@ Vinj2 xin2 xn2 dc 0 ac 1
 
 * output at 1.1 V
 Iref3 vdd iref3 {10u*iref_scale}
-xamp3 xin3 vcmx vout3 iref3 tr0 tr1 tr2 tr0_b tr1_b tr2_b vdd 0 elacas_amp
+xamp3 xin3 vcmx vout3 iref3 tr0 tr1 tr2 tr0_b tr1_b tr2_b 0 vdd vdd 0 elacas_amp
 XCS13 xn3 cb sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
 XCS23 xn3 cb sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
 XCF3  xn3 vout3 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
@@ -67,7 +67,7 @@ Vinj3 xin3 xn3 dc 0 ac 1
 
 * output at 1.3 V
 Iref4 vdd iref4 {10u*iref_scale}
-xamp4 xin4 vcmx vout4 iref4 tr0 tr1 tr2 tr0_b tr1_b tr2_b vdd 0 elacas_amp
+xamp4 xin4 vcmx vout4 iref4 tr0 tr1 tr2 tr0_b tr1_b tr2_b 0 vdd vdd 0 elacas_amp
 XCS14 xn4 cb sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
 XCS24 xn4 cb sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
 XCF4  xn4 vout4 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
@@ -80,7 +80,7 @@ Vinj4 xin4 xn4 dc 0 ac 1
 * common offset of up to 62.6 mV at ff_cold before its dummy took that charge
 * back. The row holds it, so the top residue keeps a margin.
 Iref5 vdd iref5 {10u*iref_scale}
-xamp5 xin5 vcmx vout5 iref5 tr0 tr1 tr2 tr0_b tr1_b tr2_b vdd 0 elacas_amp
+xamp5 xin5 vcmx vout5 iref5 tr0 tr1 tr2 tr0_b tr1_b tr2_b 0 vdd vdd 0 elacas_amp
 XCS15 xn5 cb sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
 XCS25 xn5 cb sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
 XCF5  xn5 vout5 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1

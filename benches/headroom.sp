@@ -34,7 +34,7 @@ Vtr2b7 c7tr2_b 0 0
 
 * output at 0.5 V, code 0
 Iref050 vdd iref050 {10u*iref_scale}
-xa050   x050 vcmx vout050 iref050 c0tr0 c0tr1 c0tr2 c0tr0_b c0tr1_b c0tr2_b vdd 0 elacas_amp
+xa050   x050 vcmx vout050 iref050 c0tr0 c0tr1 c0tr2 c0tr0_b c0tr1_b c0tr2_b 0 vdd vdd 0 elacas_amp
 XCS1050 x050 cb      sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
 XCS2050 x050 cb      sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
 XCF050  x050 vout050 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65 MF=1
@@ -44,7 +44,7 @@ Ldc050  vsh050 x050 1e9
 
 * output at 1.3 V, code 0
 Iref130 vdd iref130 {10u*iref_scale}
-xa130   x130 vcmx vout130 iref130 c0tr0 c0tr1 c0tr2 c0tr0_b c0tr1_b c0tr2_b vdd 0 elacas_amp
+xa130   x130 vcmx vout130 iref130 c0tr0 c0tr1 c0tr2 c0tr0_b c0tr1_b c0tr2_b 0 vdd vdd 0 elacas_amp
 XCS1130 x130 cb      sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
 XCS2130 x130 cb      sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
 XCF130  x130 vout130 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65 MF=1
@@ -54,7 +54,7 @@ Ldc130  vsh130 x130 1e9
 
 * output at 0.5 V, code 7
 Iref057 vdd iref057 {10u*iref_scale}
-xa057   x057 vcmx vout057 iref057 c7tr0 c7tr1 c7tr2 c7tr0_b c7tr1_b c7tr2_b vdd 0 elacas_amp
+xa057   x057 vcmx vout057 iref057 c7tr0 c7tr1 c7tr2 c7tr0_b c7tr1_b c7tr2_b 0 vdd vdd 0 elacas_amp
 XCS1057 x057 cb      sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
 XCS2057 x057 cb      sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
 XCF057  x057 vout057 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65 MF=1
@@ -64,7 +64,7 @@ Ldc057  vsh057 x057 1e9
 
 * output at 1.3 V, code 7
 Iref137 vdd iref137 {10u*iref_scale}
-xa137   x137 vcmx vout137 iref137 c7tr0 c7tr1 c7tr2 c7tr0_b c7tr1_b c7tr2_b vdd 0 elacas_amp
+xa137   x137 vcmx vout137 iref137 c7tr0 c7tr1 c7tr2 c7tr0_b c7tr1_b c7tr2_b 0 vdd vdd 0 elacas_amp
 XCS1137 x137 cb      sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
 XCS2137 x137 cb      sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
 XCF137  x137 vout137 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65 MF=1

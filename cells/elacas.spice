@@ -14,7 +14,7 @@ xctrl phi1 phi1e phi2 dac_p dac_n rst_n trim0 trim1 trim2
 +     tr0 tr1 tr2 tr0_b tr1_b tr2_b vdd vss elacas_ctrl
 
 * amplifier
-xamp x vcmx vout iref tr0 tr1 tr2 tr0_b tr1_b tr2_b vdd vss elacas_amp
+xamp x vcmx vout iref tr0 tr1 tr2 tr0_b tr1_b tr2_b s_fb s_fb_b vdd vss elacas_amp
 
 * switches
 xsin  vin   cb s_in s_in_b vdd vss elacas_switch

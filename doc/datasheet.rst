@@ -24,6 +24,12 @@ zeros on the two non-dominant poles. A 3-bit binary trim of OTA3's tail keeps
 the low zero on the output pole as process moves them. The code is a static
 pin, chosen once in production from a measured step (section 5).
 
+v2 holds OTA3's share of the output current, so each residue leaves it about
+81 mV lower for every volt above VCMX, and the unity-gain reset brings it back
+only through OTA2. A 0.1 pF capacitor, CC, follows vout while S_fb is open and
+is laid onto v2 as S_fb closes. Its charge moves v2 at once to about the level
+that the reset holds, so that one residue does not carry into the next.
+
 The stage is built as shown below. Every switch is driven by the synthesised
 control logic, and elacas_bias feeds every tail from IREF.
 
@@ -58,9 +64,9 @@ are simulated from their schematics with estimated wire loads.
      - switch enables, decision register and trim buffers (SystemVerilog,
        synthesised to sky130_fd_sc_hd)
    * - elacas_amp, elacas
-     - the amplifier with its bias and loads, and the whole stage with the
-       dummy on x that takes back S_fb's charge and the off PMOS on x that
-       returns what the junctions on x leak at 125 C
+     - the amplifier with its bias, loads and the carry capacitor CC, and the
+       whole stage with the dummy on x that takes back S_fb's charge and the
+       off PMOS on x that returns what the junctions on x leak at 125 C
 
 2. Ports
 ========
@@ -232,92 +238,92 @@ trim code of each corner is the one that the production procedure picks at
    * - phase_margin
      - at least 55
      - deg
-     - 73.67
-     - 70.926
+     - 73.1
+     - 71.391
      - ss_cold
      - met on the schematic
-     - 68.798
+     - 69.292
      - ss_cold
    * - settling
      - at most 40
      - ns
-     - 42.19
-     - 96.564
+     - 50.38
+     - 105.25
      - ss_hot
      - missed on the schematic
-     - 88.003
-     - ff_hot
+     - 104.68
+     - ss_hot
    * - gain_error
      - at most 0.05
      - %
-     - 0.04693
-     - 0.27291
+     - 0.07258
+     - 0.28182
      - ff_hot
      - missed on the schematic
-     - 0.22526
+     - 0.25355
      - ff_hot
    * - offset_sigma
      - at most 5
      - mV
-     - 1.913
-     - 1.9125
+     - 1.91
+     - 1.9102
      - tt, sigma of 30 samples
      - met on the schematic
-     - 2.2641
+     - 2.2674
      - tt, sigma of 30 samples
    * - supply_current
      - at most 1.4
      - mA
-     - 1.391
-     - 1.3914
+     - 1.392
+     - 1.3918
      - tt
      - met on the schematic
-     - 1.3914
+     - 1.3919
      - tt
    * - model_agreement
      - at most 15
      - %
-     - 13.15
-     - 29.177
+     - 16.95
+     - 27.512
      - ff_cold
      - missed on the schematic
-     - 29.568
-     - ss_hot
+     - 29.814
+     - ff_cold
    * - function_typical
      - at most 0.1
      - %
-     - 0.05796
-     - 0.057959
+     - 0.06822
+     - 0.068223
      - tt
      - met on the schematic
-     - 0.029218
+     - 0.048895
      - tt
    * - function
      - at most 0.1
      - %
-     - 0.4895
-     - 2.0401
+     - 0.5052
+     - 2.0392
      - ff_hot
      - missed on the schematic
-     - 1.8155
+     - 1.7837
      - ff_hot
    * - reset_phase_margin
      - at least 45
      - deg
-     - 74.06
-     - 70.86
+     - 74.05
+     - 70.857
      - ff_hot
      - met on the schematic
-     - 71.73
+     - 71.691
      - ff_hot
    * - powerup
      - at most 0.1
      - %
-     - 0.2969
-     - 1.9642
+     - 0.457
+     - 2.0181
      - ff_hot
      - missed on the schematic
-     - 1.7557
+     - 1.7688
      - ff_hot
    * - logic_bench
      - at most 0
@@ -358,20 +364,20 @@ trim code of each corner is the one that the production procedure picks at
    * - settling_stretch
      - at most 30
      - ns
-     - 42.19
-     - 96.564
+     - 50.38
+     - 105.25
      - ss_hot
      - missed on the schematic (stretch)
-     - 88.003
-     - ff_hot
+     - 104.68
+     - ss_hot
    * - noise_stretch
      - at most 150
      - uV
-     - 760.4
-     - 814.7
+     - 762.7
+     - 815.72
      - ff_cold temp=125
      - missed on the schematic (stretch)
-     - 829.04
+     - 829.87
      - ff_cold temp=125
    * - switch_ron
      - at most 200
@@ -413,11 +419,11 @@ trim code of each corner is the one that the production procedure picks at
      - at least 1, at most 6
      -
      - 4
-     - 2
-     - ss_cold
+     - 4
+     - tt
      - met on the schematic
-     - 1
-     - ss_cold
+     - 4
+     - tt
    * - dc_gain_mismatch
      - at least 84
      - dB
@@ -431,28 +437,37 @@ trim code of each corner is the one that the production procedure picks at
      - at least 84
      - dB
      -
-     - 92.155
-     - ss_cold sample 12
+     - 99.662
+     - ss_cold sample 24
      - met on the schematic
-     - 102.95
-     - ss_cold sample 1
+     - 99.776
+     - ss_cold sample 25
    * - dc_gain_top
      - at least 84
      - dB
      - 104.1
-     - 95.889
+     - 95.854
      - ff_hot
      - met on the schematic
-     - 95.899
+     - 95.864
      - ff_hot
+   * - function_alternating
+     - at most 0.1
+     - %
+     - 0.07254
+     - 0.072539
+     - tt
+     - met on the schematic
+     - 0.05882
+     - tt
    * - output_offset
      - at least -25, at most 25
      - mV
-     - 1.551
-     - -9.5643
+     - -0.681
+     - -11.134
      - ff_hot
      - met on the schematic
-     - -9.5404
+     - -10.998
      - ff_hot
    * - ctrl_levels
      - at most 0
@@ -464,7 +479,7 @@ trim code of each corner is the one that the production procedure picks at
      - 0
      - tt
 
-The figures are from ``signoff run signoff/elacas.toml`` on this revision with the extracted core. The schematic columns are from the same configuration with the layout keys of elacas_core removed, run with ``--only spec`` on the same cells (2026-12-25). In that run model_agreement sets the model against the schematic transistors.
+The figures are from ``signoff run signoff/elacas.toml`` on this revision with the extracted core. The schematic columns are from the same configuration with the layout keys of elacas_core removed, run with ``--only spec`` on the same cells (2026-12-26). In that run model_agreement sets the model against the schematic transistors.
 
 The function, function_typical and powerup rows judge each residue after the
 mean error of their conversions has been removed, because the later stages and
@@ -472,20 +487,27 @@ the digital correction of the pipeline remove a common offset. That mean is the
 output offset, and the own row output_offset holds it between -25 and +25 mV, a
 quarter of the sub-converter's 0.1 V redundancy. The offset comes from the
 charge that S_fb leaves on x as it opens. An NMOS dummy on x of S_fb's width,
-turned on by the same edge, takes most of it back. The residue bench reads +1.6
-mV at tt and from -9.6 mV (ff_hot) to +5.4 mV (ss_cold) over the five corners
-in the sign-off run above, against +31.7 to +61.0 mV on the cells of the
-previous revision with the dummy removed.
+turned on by the same edge, takes most of it back. The residue bench reads -0.7
+mV at tt and from -11.1 mV (ff_hot) to +4.8 mV (ss_cold) over the five corners
+in the sign-off run above, against +31.7 to +61.0 mV on the cells of an
+earlier revision with the dummy removed.
+
+The function_alternating row holds residues that alternate between 1.30 and
+0.50 V, as a full-scale input near Nyquist gives, at every code that the
+production procedure picks at tt. Without CC each residue carried 0.8 to 1.5
+mV for every volt of the one before, and that sequence read 0.107% at tt on
+the previous revision (design failures, item 24).
 
 4.2 Curves
 ----------
 
 The headline step of every corner is plotted below with the production code
 that the corner holds (the settling row also judges the neighbouring codes that
-the noisy procedure picks). tt and ss_cold settle within 40 ns at that code.
-ss_hot and ff_hot keep a positive tail, +0.06 and +0.1% of the step at 60 ns,
-which decays as v2 follows through OTA2 (frequency plan, section 3.3), and
-ff_cold rings slowly about the band.
+the noisy procedure picks). tt settles within 40 ns at that code (39.2 ns).
+ss_hot and ff_hot keep a positive tail, +0.09% of the step at 60 ns, which
+decays as v2 follows through OTA2 (frequency plan, section 3.3), and ss_cold
+and ff_cold a negative one, -0.022% and -0.037% at 60 ns, which holds them to
+45.7 and 66.6 ns.
 
 .. image:: step_corners.png
 
@@ -575,12 +597,15 @@ temperature and supply. The steps are these:
    lower code on a tie.
 
 Each process gets the code below. The residuals of neighbouring codes differ
-by 0.006 to 0.010% of the step (30 to 50 uV), while one conversion carries 1.54
+by 0.010 to 0.015% of the step (49 to 74 uV), while one conversion carries 1.54
 mV rms of noise at the output (the noise bench's estimate, an upper bound at 27
-C). Averaged over 10,000 conversions a reading carries about 15 uV, and 1000
-seeded trials of the procedure with that noise pick the noiseless code in the
-share of cases given in the last two columns. The trim bench judges the
-settling row at every code that those trials pick.
+C). Averaged over 10,000 conversions a reading carries about 15 uV, so the
+readings of the chosen code and its neighbours lie 3.2 to 4.2 times their noise
+apart. 1000 seeded trials of the procedure with that noise pick the noiseless
+code in the share of cases given in the fourth and fifth columns. At ss codes
+4 and 5 read +0.0046% and -0.0052%, nearly equal in magnitude, and the trials
+split between them. The trim bench judges the settling row at every code that
+those trials pick.
 
 .. list-table::
    :header-rows: 1
@@ -593,27 +618,26 @@ settling row at every code that those trials pick.
      - Codes picked by the noisy trials
    * - tt
      - 4
-     - -0.0040
-     - 44.4
-     - 12.4
-     - 2 to 6
+     - +0.0017
+     - 85.9
+     - 12.1
+     - 3 to 5
    * - ss
-     - 2
-     - -0.0029
-     - 44.7
-     - 13.4
-     - 0 to 4
+     - 4
+     - +0.0046
+     - 53.5
+     - 12.0
+     - 3 to 6
    * - ff
      - 4
-     - +0.0018
-     - 79.2
-     - 12.2
-     - 3 to 6
+     - -0.0050
+     - 76.1
+     - 12.0
+     - 3 to 5
 
 The production test takes 8 codes times 10,000 conversions of 400 ns, that is
-32 ms of conversions for each part. The readings at tt and ss do not pick the
-noiseless code reliably, which stays open (section 10). The figures come from
-the trim bench in the sign-off run of section 4.1.
+32 ms of conversions for each part. The figures come from the trim bench in the
+sign-off run of section 4.1.
 
 6. Timed real-number model
 ==========================
@@ -645,7 +669,10 @@ the short-circuit limits of its large-signal sweep by a tanh, since a pair
 steers its whole tail at a large input, and iL(vout) is the integral of the
 output conductance measured at five levels, since the output conductance grows
 near the ends of the range. OTA3's tail scales with the trim code as
-(7 + code) / (7 + extraction code) and its gm as the square root of that.
+(7 + code) / (7 + extraction code) and its gm as the square root of that. CC
+moves its charge from vout to v2 as S_fb closes, which sets v2 to
+(C2 v2 + CC vout) / (C2 + CC) with v2 counted from 0 V, and back onto vout as
+S_fb opens.
 
 The model bench (scripts/model.py) finds the production code by the procedure
 of section 5, simulates the corner's headline step at that code, and takes
@@ -666,8 +693,8 @@ the model bench of the sign-off run named in section 4.1, are given below.
      - ff_hot
    * - trim code
      - 4
-     - 2
-     - 2
+     - 4
+     - 4
      - 4
      - 4
    * - gm1 (uS)
@@ -684,7 +711,7 @@ the model bench of the sign-off run named in section 4.1, are given below.
      - 0.8784
    * - C1 (pF)
      - 0.3798
-     - 0.3872
+     - 0.3873
      - 0.3784
      - 0.3851
      - 0.3848
@@ -696,20 +723,20 @@ the model bench of the sign-off run named in section 4.1, are given below.
      - 114.8
    * - G2 (uS)
      - 0.8224
-     - 0.8257
-     - 0.7331
+     - 0.8262
+     - 0.733
      - 0.9578
      - 0.8887
    * - C2 (pF)
-     - 1.454
-     - 1.626
-     - 1.621
-     - 1.294
-     - 1.292
+     - 1.384
+     - 1.548
+     - 1.544
+     - 1.233
+     - 1.23
    * - gm3 (uS)
      - 709.3
-     - 604.9
-     - 503.4
+     - 698
+     - 564.1
      - 883.5
      - 646.1
    * - gmf (uS)
@@ -726,20 +753,20 @@ the model bench of the sign-off run named in section 4.1, are given below.
      - 4616
    * - GL at 0.5 V (uS)
      - 75.88
-     - 52.55
-     - 86.05
+     - 55.83
+     - 86.49
      - 81.92
-     - 124.3
+     - 124.2
    * - GL at 0.9 V (uS)
      - 63.96
-     - 51.39
-     - 58.29
+     - 54.03
+     - 59.49
      - 72.79
-     - 79.72
+     - 79.66
    * - GL at 1.3 V (uS)
      - 82.89
-     - 76.72
-     - 86.65
+     - 78.79
+     - 88.87
      - 87.41
      - 118.4
    * - Cs (pF)
@@ -756,16 +783,28 @@ the model bench of the sign-off run named in section 4.1, are given below.
      - 0.4398
    * - Cx (pF)
      - 0.5951
-     - 0.617
-     - 0.5884
+     - 0.6162
+     - 0.5878
      - 0.6152
      - 0.6144
    * - CL (pF)
-     - 2.08
-     - 2.364
-     - 2.301
-     - 1.874
-     - 1.883
+     - 2.247
+     - 2.553
+     - 2.484
+     - 2.023
+     - 2.026
+   * - CC (pF)
+     - 0.0994
+     - 0.1138
+     - 0.1138
+     - 0.0861
+     - 0.0861
+   * - v2 at 1.3 V (V)
+     - 0.9198
+     - 0.9157
+     - 0.9158
+     - 0.9232
+     - 0.8828
    * - feedback factor
      - 0.2386
      - 0.2442
@@ -774,14 +813,14 @@ the model bench of the sign-off run named in section 4.1, are given below.
      - 0.2275
    * - OTA3 limit, high (uA)
      - 111.9
-     - 58.29
-     - 87.52
+     - 74.56
+     - 101.5
      - 122.6
      - 116.7
    * - OTA3 limit, low (uA)
      - -139.2
-     - -120.9
-     - -101.2
+     - -141.8
+     - -121.4
      - -153.1
      - -146.8
    * - GMO limit, high (uA)
@@ -797,16 +836,18 @@ the model bench of the sign-off run named in section 4.1, are given below.
      - -726.1
      - -605.2
 
-The agreement at each corner is given below. The model reproduces the hot
-corners' tail at 60 ns (+0.063% of the step against +0.062% for the
-transistors at ss_hot, +0.091% against +0.095% at ff_hot), but its tail decays
-more slowly after that (+0.046% against +0.035% at 80 ns at ss_hot). At
-ff_cold the transistors' tail stays more negative (-0.029% against -0.015% at
-60 ns), and at tt the model rings less at 30 to 40 ns because its first-order
-stages have no mirror pole. Since the tail lies close to the 0.03% band, a
-difference of 0.01% in it moves the crossing by tens of ns. The row is met at
-tt and ss_cold and missed at the other three corners (design failures, item
-19).
+The agreement at each corner is given below. The model carries CC and
+reproduces the hot corners' tail at 60 ns (+0.086% of the step against +0.092%
+for the transistors at ss_hot, +0.095% against +0.090% at ff_hot), but its
+tail decays more slowly after that (+0.060% against +0.048% at 80 ns at
+ss_hot, +0.052% against +0.032% at ff_hot). At tt and the cold corners the
+transistors' tail at 60 ns lies lower than the model's (+0.002% against
++0.016% at tt, -0.022% against +0.001% at ss_cold, -0.037% against -0.019% at
+ff_cold), and at tt the model rings less at 20 to 40 ns because its
+first-order stages have no mirror pole. Since the tail lies close to the 0.03%
+band, a difference of 0.01% in it moves the crossing by tens of ns. The row is
+met at ss_cold and missed at the other four corners (design failures, items 19
+and 24).
 
 .. list-table::
    :header-rows: 1
@@ -820,49 +861,49 @@ tt and ss_cold and missed at the other three corners (design failures, item
      - Model's peak (%)
    * - tt
      - 4
-     - 38.7
-     - 33.7
-     - 13.1
-     - 15.4
-     - 15.1
+     - 39.2
+     - 32.6
+     - 16.9
+     - 16.0
+     - 15.8
    * - ss_cold
-     - 2
-     - 39.3
-     - 38.3
-     - 2.5
-     - 17.6
-     - 17.1
+     - 4
+     - 45.7
+     - 40.9
+     - 10.6
+     - 18.1
+     - 18.0
    * - ss_hot
-     - 2
-     - 86.9
-     - 105.5
-     - 21.4
-     - 15.3
-     - 15.0
+     - 4
+     - 96.6
+     - 114.4
+     - 18.3
+     - 16.0
+     - 15.9
    * - ff_cold
      - 4
-     - 58.6
-     - 41.5
-     - 29.2
-     - 14.9
-     - 14.9
+     - 66.6
+     - 48.3
+     - 27.5
+     - 15.5
+     - 15.6
    * - ff_hot
      - 4
-     - 85.0
-     - 98.2
-     - 15.5
-     - 12.0
-     - 12.8
+     - 81.4
+     - 97.6
+     - 19.9
+     - 12.7
+     - 13.6
 
 A slow ramp of 1000 conversions over the input range, 0.5 to 1.3 V, runs on
 the model at each corner (``make ramp``), with the decisions of an ideal 1.5-bit
 sub-converter (thresholds at 0.75 and 0.95 V). Each residue is mapped back
 through its decision, a straight line is fitted over the whole ramp, and the
 largest deviation is referred to the input in LSB of a 10-bit converter over
-0.8 V (781 uV). The results below are from ``make ramp`` on the previous
+0.8 V (781 uV). The results below are from ``make ramp`` on an earlier
 revision, before OTA1's and OTA2's mirrors were drawn at 8 um, OTA3 got fourteen
-base units, S_fb its dummy and x its leakage balance. The ramp was not run
-again on this revision.
+base units, S_fb its dummy, x its leakage balance and v2 its carry capacitor
+CC. The ramp was not run again on these revisions.
 
 .. list-table::
    :header-rows: 1
@@ -944,36 +985,36 @@ in section 4.1 with the extracted core, is given below, input-referred.
      - Switches, references, load (uV)
      - Total (uV)
    * - tt
-     - 755
+     - 757
      - 83
-     - 40
-     - 760
-   * - ss_cold
-     - 680
-     - 78
-     - 45
-     - 686
-   * - ss_hot
-     - 680
-     - 78
-     - 45
-     - 686
-   * - ff_cold
-     - 809
-     - 88
      - 39
-     - 815
-   * - ff_hot
-     - 797
+     - 763
+   * - ss_cold
+     - 698
+     - 78
+     - 44
+     - 703
+   * - ss_hot
+     - 698
+     - 78
+     - 44
+     - 703
+   * - ff_cold
+     - 810
      - 88
-     - 42
-     - 803
+     - 38
+     - 816
+   * - ff_hot
+     - 799
+     - 88
+     - 41
+     - 805
 
 OTA1's thermal noise over the loop's wide band dominates. The stretch row
 (150 uV) is missed.
 
 The share of each block in the input-referred noise power at tt and 125 C is
-given below, from the noise bench of the same sign-off run (760.4 uV in all).
+given below, from the noise bench of the same sign-off run (762.7 uV in all).
 scripts/noise_estimate.py places every device in its block by the nets on its
 terminals, which the extraction keeps while it renumbers the devices, and
 reports a device that fits no block as unknown. The bench prints each share as
@@ -985,30 +1026,30 @@ noise_share_BLOCK_pct and lists the five largest devices in its log.
    * - Block
      - Share of noise power (%)
    * - OTA1
-     - 79.09
+     - 79.17
    * - GMO
-     - 8.69
+     - 8.65
    * - GMF
-     - 4.60
+     - 4.58
    * - Bias
-     - 3.03
+     - 3.04
    * - OTA2
      - 1.70
    * - OTA3 and trim
-     - 1.42
+     - 1.41
    * - kT/C
-     - 1.19
-   * - Switches, next stage's included
+     - 1.18
+   * - Switches, next stage's and CC's included
      - 0.24
    * - Bench resistors (references, input, clocks)
-     - 0.0345
+     - 0.0337
    * - Control logic
-     - 0.0052
+     - 0.0053
    * - Unknown
      - 0
 
-Four of the five largest devices are OTA1's. Its input pair gives 58.9%
-(32.6% from the device on x, 26.3% from the one on VCMX) and its PMOS mirror
+Four of the five largest devices are OTA1's. Its input pair gives 59.0%
+(32.6% from the device on x, 26.4% from the one on VCMX) and its PMOS mirror
 18.8%. The fifth is GMO's input device on VCMX (2.9%). OTA1's gm and load are
 therefore the lever on the noise.
 
@@ -1035,17 +1076,17 @@ the sign-off run named in section 4.1 with the extracted core.
      - 0.5 V / (0.8 V x beta x A), beta = Cf / (Cs + Cf + Cx) from the model bench
    * - static gain error, measured
      - (loop gain share)
-     - 0.0293
-     - 0.1706 at ff_hot
+     - 0.0454
+     - 0.1761 at ff_hot
      - gain_error row x 0.5 V / 0.8 V; holds the loop gain, the feedthrough and the signal-dependent charge injection
    * - incomplete settling
      - 0.03
-     - 0.0042
-     - 0.0986 at ff_hot
+     - 0.0115
+     - 0.0950 at ff_hot
      - step error, at the production code, 47.5 ns after phi2 rises, when the next stage samples, against the end of a 300 ns phase 2
    * - capacitor mismatch
      - 0.03
-     - 0.0230
+     - 0.0307
      - tt only
      - one sigma of the gain error over 30 mismatch samples (offset bench) x 0.5 V / 0.8 V
    * - kT/C, with charge injection in the static gain error
@@ -1055,24 +1096,26 @@ the sign-off run named in section 4.1 with the extracted core.
      - two times the kT/C part of the noise estimate at 125 C, one sigma
    * - sum of the measured shares, without the amplifier's noise
      - 0.1
-     - 0.0773
-     - 0.3142 at ff_hot
+     - 0.1083
+     - 0.3240 at ff_hot
      - static gain error, settling, mismatch and kT/C added at each corner
    * - amplifier noise, not in the budget
      -
-     - 0.1887
-     - 0.2022 at ff_cold
+     - 0.1893
+     - 0.2025 at ff_cold
      - two times the amplifier part of the noise estimate at 125 C, one sigma
 
-The loop gain and the capacitor mismatch stay within their shares, and kT/C
-uses all of its share. The static gain error exceeds the loop gain's share at
-every corner but ss_cold, and the incomplete settling exceeds its share at
-ff_hot, where the slow tail is still 0.1% of full scale when the next stage
-samples. Added at each corner, the measured shares stay within 0.1% of full
-scale at tt (0.077%) and ss_cold (0.061%), and exceed it at ss_hot (0.113%),
-ff_cold (0.106%) and ff_hot (0.314%). The
-amplifier's own noise, which the budget does not list, is larger than all of
-them.
+The loop gain stays within its share, kT/C uses all of its share and the
+capacitor mismatch a little more (0.0307%). The static gain error exceeds the loop gain's share at every corner, and the
+incomplete settling exceeds its share at ff_cold and ff_hot, where the slow
+tail is still 0.03 and 0.1% of full scale when the next stage samples. The
+gain error that the gainerr bench reads depends on the residue before its
+conversions (design failures, item 24), and both it and the mismatch share,
+which the offset bench measures with the same conversions, carry that
+dependence. Added at each corner, the measured shares exceed 0.1% of full
+scale at tt (0.108%), ss_hot (0.119%), ff_cold (0.129%) and ff_hot (0.324%),
+and stay within it at ss_cold (0.089%). The amplifier's own noise, which the
+budget does not list, is larger than all of them.
 
 9. Drawn core
 =============
@@ -1093,10 +1136,10 @@ configuration, signoff/elacas_core.toml.
 The items below are open and stand on signoff/pending with their best
 figures.
 
-* settling: 96.6 ns at ss_hot (code 0 of the set 0 to 4), 92.3 ns at ff_hot (code 3 of 3 to 6), 69.6 ns at ff_cold, 66.2 ns at ss_cold, 42.2 ns at tt (code 6 of 2 to 6), extracted core; the doublet placement leaves a tail of the error that GMO and GMF hold while v2 lags, 0.05 to 0.1% of the step and largest hot; the integrator placement did not hold the phase margin and DC gain rows with the settling within the supply row (design failures, items 13, 21 and 23; frequency plan, section 3.3)
-* gain_error: 0.273% at ff_hot, 0.101% at ss_hot, 0.059% at ff_cold, 0.047% at tt, extracted core; GMO's input capacitance is seen through the cascode's finite isolation, worst toward the bottom of the range, and the drawn coupling from oo and fo to vout was cut without effect (design failures, item 16)
-* function: 2.04% at ff_hot, 1.17% at ss_hot, 0.49% at tt, extracted core; after an input below or above the range v2 winds up and OTA2 brings it back through the slow path, and the clipped output kicks vb and vbc; ideal bounds on v1 and v2 left 0.58% at ff_hot (design failures, items 14 and 20)
-* powerup: 1.96% at ff_hot, 1.08% at ss_hot, 0.30% at tt, extracted core; the out-of-range conversions after the supply ramp wind v2 up as in the function row
-* model_agreement: 29.2% at ff_cold, 21.4% at ss_hot, 15.5% at ff_hot, 13.1% at tt, 2.5% at ss_cold, extracted core; the model's tail and the transistors' differ by hundredths of a percent of the step, which moves the 0.03% crossing by tens of ns (design failures, item 19)
-* trim_noise_choice: averaged over 10,000 conversions, neighbouring codes read 2.07 (ss), 2.49 (tt) and 3.19 (ff) times the reading's noise apart, against the three times that the procedure needs, and 49% of noisy trials at ss and 50% at tt pick the noiseless code
+* settling: 105.3 ns at ss_hot (code 3 of the set 3 to 6; 96.6 ns at the production code 4), 90.3 ns at ff_hot (code 3 of 3 to 5), 75.9 ns at ss_cold (code 6 of 3 to 6), 71.2 ns at ff_cold (code 5 of 3 to 5), 50.4 ns at tt (code 3 of 3 to 5; 39.2 ns at code 4), extracted core; the doublet placement leaves a tail of the error that GMO and GMF hold while v2 lags, 0.05 to 0.1% of the step and largest hot, and with CC the residual moves 0.012% of the step a code, so the neighbours of the production code settle later; the integrator placement did not hold the phase margin and DC gain rows with the settling within the supply row (design failures, items 13, 21, 23 and 24; frequency plan, section 3.3)
+* gain_error: 0.282% at ff_hot, 0.103% at ss_hot, 0.073% at tt, 0.070% at ff_cold, 0.037% at ss_cold, extracted core; GMO's input capacitance is seen through the cascode's finite isolation, worst toward the bottom of the range, and the drawn coupling from oo and fo to vout was cut without effect; the settled gain also depends on the residue before it, 0.046% at tt in the bench's order and 0.097% with its inputs reversed before CC, 0.072% and 0.080% with it (design failures, items 16 and 24)
+* function: 2.04% at ff_hot, 1.42% at ss_hot, 0.99% at ff_cold, 0.52% at ss_cold, 0.51% at tt, extracted core; after an input below or above the range v2 winds up and OTA2 brings it back through the slow path, and the clipped output kicks vb and vbc; ideal bounds on v1 and v2 left 0.58% at ff_hot (design failures, items 14 and 20)
+* powerup: 2.02% at ff_hot, 1.40% at ss_hot, 1.00% at ff_cold, 0.46% at tt, 0.41% at ss_cold, extracted core; the out-of-range conversions after the supply ramp wind v2 up as in the function row
+* model_agreement: 27.5% at ff_cold, 19.9% at ff_hot, 18.3% at ss_hot, 16.9% at tt, 10.6% at ss_cold, extracted core; the model's first-order stages ring less than the transistors' in the main response, and its tail differs by hundredths of a percent of the step, which moves the 0.03% crossing by tens of ns (design failures, items 19 and 24)
+* error_budget: the measured shares of the error budget add to 0.108% of full scale at tt, 0.119% at ss_hot, 0.129% at ff_cold and 0.324% at ff_hot, against 0.1%, and to 0.089% at ss_cold; the static gain error, the settling at ff_cold and ff_hot and the capacitor mismatch (0.0307%) exceed their shares (datasheet, section 8)
 * crossing_ff_hot_high_rc: headroom -36.7 mV at ff, 125 C, 1.7 V with high resistors and capacitors (GMF's and GMO's output cascodes at a 0.5 V output), a run outside CI on the first circuit; the poly level shift follows the resistor corner, and no single value also keeps GMO's pair saturated at ss with low resistors (design failures, item 18)

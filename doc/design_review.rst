@@ -185,8 +185,8 @@ hold the attempts and their figures.
        crosses zero inside the codes at every process. The residual still
        drifts with temperature and supply, so the held code misses at the hot
        and cold corners (failures, items 10 and 13)
-     - trim bench at every corner; rows trim_code and settling;
-       trim_noise_choice
+     - trim bench at every corner; rows trim_code and settling; the trim
+       bench's reading margin
      - fixed at 27 C, open over temperature
    * - C3
      - An input below the range winds v1 and v2 up the other way, and the next
@@ -351,10 +351,10 @@ after the sign-off run named in the README's results table.
      - The trim bench settles every code that the procedure picks in 1000
        seeded noisy trials and prints the set (code_set_low, code_set_high,
        settle_ns_cN) and the reading margin against the reading's noise
-     - trim bench, rows settling and settling_stretch; trim_noise_choice on
-       the pending list
-     - done in the bench; the readings of neighbouring codes lie 2.1 to
-       3.2 times their noise apart, so the procedure does not yet decide
+     - trim bench, rows settling and settling_stretch, and its reading
+       margin
+     - done; with CC (case U1) the readings of neighbouring codes lie 3.2 to
+       4.2 times their noise apart, so the procedure decides
    * - D3
      - An output offset of 32 to 61 mV, mostly S_fb's charge, which the
        residue rows remove unstated
@@ -437,3 +437,27 @@ after the sign-off run named in the README's results table.
        hottest timed corner (100 C) are worded to what they are
      - unit tests
      - done
+
+5. Cases found after the review of the built stage
+==================================================
+
+The case below was found in use of the stage after the review of section 4,
+in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 27 20 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - U1
+     - Residues alternating between 1.30 and 0.50 V read 0.105% at tt, as v2
+       carried each residue into the next
+     - high
+     - CC lays vout's level onto v2 as the reset starts (failures, item 24)
+     - row function_alternating
+     - met

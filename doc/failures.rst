@@ -579,3 +579,91 @@ ff_hot. The other rows moved little: function 2.04% at ff_hot (2.02% before),
 powerup 1.96% (1.95%), the noise estimate 760 uV at tt (751 uV), the output
 offset -9.6 to +5.4 mV (-9.4 to +5.8 mV) and the gain error 0.047% at tt.
 
+
+24. Residues carried into the next conversion through v2
+=========================================================
+
+Residues that alternate between the ends of the range, as a full-scale input
+near Nyquist gives, missed the 0.1% of the function_typical row at tt. With
+VIN alternating between 1.30 V (dac_p) and 0.50 V (dac_n), the worst residue
+error after the mean read 0.107% at code 4 and 0.148% at code 6 (a copy of the
+stage bench with that sequence, extracted core). The stage bench's ramp, whose
+neighbouring residues lie at most 0.36 V apart, read 0.058%.
+
+v2 sets OTA3's share of the output current, so it ends each phase 2 about
+81 mV lower for every volt of residue above VCMX (0.925 V after 1.30 V and
+0.989 V after 0.50 V at code 4). The unity-gain reset brings it back only
+through OTA2, at the doublet's slow pole of about 30 ns, and the kick on x as
+S_in takes a next input from the other end of the range first drove v1 and v2
+8 mV further the wrong way. v2 started phase 2 at 0.947 V and 0.982 V, and the
+next residue carried 0.8 to 1.5 mV for every volt of the one before it (pairs
+of residues at code 4). The error left by the step itself was 0.5 mV between
+the two ends.
+
+These bounds were run on copies of the stage bench at tt with the sequence
+above, with ideal elements added (diagnostic decks under build/, not
+committed, so their figures can't be reproduced from the project):
+
+* v2 held at a fixed level in phase 1 by an ideal switch. The alternating
+  error fell to 0.025% at 0.95 V and 0.026% at 0.96 V, but the headline step
+  at code 4 settled in 104.9, 72.3, 39.0, 58.5 and 92.2 ns with the level at
+  0.93, 0.95, 0.96, 0.97 and 0.99 V (38.8 ns without the switch). The level
+  must lie within a few mV of v2's own reset level at each corner and for
+  each part, which no replica holds. Not built.
+* OTA2's tail raised in phase 1 by an ideal current of 20, 40 and 80 uA. The
+  error grew to 0.179, 0.210 and 0.268% (0.111% without, eight conversions),
+  because each step of OTA2's tail current kicked vb, the reference of OTA2
+  and GMF, by about 8 mV. Not built.
+* A transconductance from v1 - vb into v2 in phase 1, as a helper stage would
+  give. 0.1, 0.3 and 1 mS read 0.164, 0.035 and 0.173%, and 3 mS oscillated.
+  The reset loop then holds two integrators, v1 and v2, and it rang at 1 mS,
+  eight times OTA2's gm. Not built.
+* A capacitor that follows vout while phase 2 lasts and is laid onto v2 when
+  phase 1 starts, with ideal switches. It adds at once the charge that v2
+  needs for its reset level, in proportion to the residue that it held. With
+  110 fF the error read 0.014, 0.041 and 0.068% at codes 2, 4 and 6, and the
+  carry fell to -0.1 to -0.25 mV per volt. 80 fF and 150 fF read 0.051% and
+  0.036% at code 4.
+
+The last was built. CC, a 0.1 pF MIM capacitor in elacas_amp, sits on vout
+through a small transmission gate while s_fb is low and on v2 through another
+while s_fb is high. With CC alone the headline step's residual at 60 ns rose
+by about 0.015% of the step, and the production codes at 27 C and 1.8 V moved
+from about 3.6, 1.7 and 4.2 to 5.4, 5.8 and 4.8 for tt, ss and ff. C2 was cut
+from 1.36 to 1.31 pF, which brought them to 4.1, 4.5 and 3.6.
+
+In the sign-off run of this revision the trim bench's alternating sequence
+reads 0.044, 0.059 and 0.073% at tt for codes 3, 4 and 5, the codes that the
+noisy procedure picks, and the function_alternating row holds it. A first
+sign-off run that also ran it at the other corners, where no row judges it,
+read 0.058% at ss_cold, 0.138% at ss_hot, 0.082% at ff_cold and 0.198% at
+ff_hot. The sequence doubled the trim bench's time, and with two sign-off runs
+at once the bench passed its 20 minutes at two corners, so it now runs at tt
+alone. The other figures moved as follows:
+
+* function_typical reads 0.068% against 0.058%. The ramp's errors now fall
+  with the residue level, as the static gain error gives.
+* The production code is 4 at every process, and neighbouring codes' readings
+  lie 3.67 (tt), 3.19 (ss) and 4.22 (ff) times the reading's noise apart, so
+  the procedure decides, against 2.49, 2.07 and 3.19 before.
+* The residual moves about 0.012% of the step a code, against 0.008%, so the
+  codes beside the production code settle later. The settling reads 50.4 ns
+  at tt (code 3 of the set 3 to 5, picked in 1.9% of trials; 39.2 ns at code
+  4), 75.9 ns at ss_cold, 105.3 ns at ss_hot, 71.2 ns at ff_cold and 90.3 ns
+  at ff_hot, against 42.2, 66.2, 96.6, 69.6 and 92.3 ns.
+* The gain error reads 0.073% at tt against 0.047%. The settled gain had
+  depended on the residue before it. In a copy of the gainerr bench with its
+  two inputs in reverse order, so that 1.30 V residues come first, the
+  previous revision read 0.097% at tt, and the same cells with CC 0.080%,
+  against 0.046% and 0.072% in the bench's own order (C2 of 1.36 pF in both).
+  x is still settling through the slow path when S_fb opens, so what the
+  reset leaves on x depends on where v2 started.
+* The model now carries CC, which it lays onto v2 as S_fb closes.
+  model_agreement reads 16.9% at tt, 10.6% at ss_cold, 18.3% at ss_hot,
+  27.5% at ff_cold and 19.9% at ff_hot, against 13.1, 2.5, 21.4, 29.2 and
+  15.5% before. The model without CC read 6.2, 32.3, 24.8, 8.8 and 3.8% on the
+  same cells. Its first-order stages ring less than the transistors' in the
+  main response, so its crossing of the band turns on hundredths of a percent
+  of the tail (item 19), and the corners where one or the other model agrees
+  follow from that rather than from CC.
+* The output offset reads -11.1 to +4.8 mV.

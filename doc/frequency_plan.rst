@@ -212,10 +212,11 @@ non-zero.
 3.2 Result on the core as built
 -------------------------------
 
-The figures below come from one run of ``make plan`` on the core of this
-revision (doublet placement, OTA1's and OTA2's mirrors at 8 um, fourteen base
-units in OTA3's tail). It took about 25 minutes on three cores of a shared
-machine.
+The figures below come from one run of ``make plan`` on the core of the
+previous revision (doublet placement, OTA1's and OTA2's mirrors at 8 um,
+fourteen base units in OTA3's tail), before CC was added and C2 cut from 1.36
+to 1.31 pF (design failures, item 24). It took about 25 minutes on three cores
+of a shared machine, and was not run again on this revision.
 
 The production readings keep one sign over all eight codes in the linear
 model (0.08 to 0.13% of the step), so that model holds code 7 at every
@@ -324,8 +325,10 @@ gmf), so the output's error while v2 lags is
 of the step, with A1 = gm1 / G1. The trim moves how fast v2 follows, which
 cancels this part of the tail at the 27 C, 1.8 V point of each process, but
 not its size, and GL, A1 and gmf all move with temperature. The blocks bench
-at code 4 (schematic cells of this revision, held output of 0.9 V, runs
-outside CI) gives:
+at code 4 (schematic cells of the previous revision, held output of 0.9 V,
+runs outside CI) gives the figures below. CC and the smaller C2 leave them
+as they were: the blocks bench at tt on this revision's extracted core reads
+GL 64.5 uS, gmf 2.88 mS and gmo 5.40 mS.
 
 .. list-table::
    :header-rows: 1

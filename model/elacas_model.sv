@@ -9,44 +9,47 @@ module elacas_model #(
     // (signoff sim of the model bench at tt on the extracted core).
 
     // stages (S, F)
-    parameter real GM1   = 126.111e-6,
-    parameter real G1    = 0.795452e-6,
-    parameter real C1    = 0.385829e-12,
-    parameter real GM2   = 128.474e-6,
-    parameter real G2    = 0.827195e-6,
-    parameter real C2    = 1.46224e-12,
-    parameter real GM3   = 667.857e-6,
-    parameter real GMF   = 2834.84e-6,
-    parameter real GMO   = 5307.81e-6,
+    parameter real GM1   = 125.831e-6,
+    parameter real G1    = 0.788722e-6,
+    parameter real C1    = 0.379751e-12,
+    parameter real GM2   = 128.14e-6,
+    parameter real G2    = 0.822411e-6,
+    parameter real C2    = 1.38427e-12,
+    parameter real GM3   = 709.29e-6,
+    parameter real GMF   = 2834.12e-6,
+    parameter real GMO   = 5308.36e-6,
 
     // output conductance at 0.5, 0.7, 0.9, 1.1 and 1.3 V (S)
-    parameter real GL05  = 72.4874e-6,
-    parameter real GL07  = 61.3779e-6,
-    parameter real GL09  = 62.2605e-6,
-    parameter real GL11  = 68.0710e-6,
-    parameter real GL13  = 81.7452e-6,
+    parameter real GL05  = 75.8846e-6,
+    parameter real GL07  = 63.4386e-6,
+    parameter real GL09  = 63.9593e-6,
+    parameter real GL11  = 69.535e-6,
+    parameter real GL13  = 82.8903e-6,
 
     // capacitors (F)
     parameter real CS    = 0.999824e-12,
-    parameter real CF    = 0.499710e-12,
-    parameter real CX    = 0.596519e-12,
-    parameter real CL    = 2.06252e-12,
+    parameter real CF    = 0.49971e-12,
+    parameter real CX    = 0.595096e-12,
+    parameter real CL    = 2.24727e-12,
     parameter real CB    = 25e-15,
+    parameter real CC    = 99.4e-15,
 
-    // output level of the extraction, where the stage currents balance (V)
+    // output level of the extraction, where the stage currents balance, and
+    // v2 at that level (V)
     parameter real VOP   = 1.3,
+    parameter real V2OP  = 0.919773,
 
     // short-circuit current limits, highest and lowest (A)
-    parameter real I1HI  = 19.6851e-6,
-    parameter real I1LO  = -16.7668e-6,
-    parameter real I2HI  = 19.8107e-6,
+    parameter real I1HI  = 19.6367e-6,
+    parameter real I1LO  = -16.7666e-6,
+    parameter real I2HI  = 19.7396e-6,
     parameter real I2LO  = -18.4568e-6,
-    parameter real I3HI  = 98.0310e-6,
-    parameter real I3LO  = -132.663e-6,
-    parameter real IFHI  = 361.616e-6,
-    parameter real IFLO  = -344.313e-6,
-    parameter real IOHI  = 597.889e-6,
-    parameter real IOLO  = -655.880e-6,
+    parameter real I3HI  = 111.938e-6,
+    parameter real I3LO  = -139.237e-6,
+    parameter real IFHI  = 362.849e-6,
+    parameter real IFLO  = -343.109e-6,
+    parameter real IOHI  = 599.829e-6,
+    parameter real IOLO  = -653.964e-6,
 
     // trim code of the extraction, and the integration step (ns)
     parameter int  CODE  = 4,
@@ -139,13 +142,19 @@ module elacas_model #(
     real qx, qo, qb;
     real i1, i2, iout;
     bit  started = 0;
+    bit  laid = 0;
+
+    // CL is measured with CC on vout, where CC sits while S_fb is open
+    function automatic real load();
+        return laid ? CL - CC : CL;
+    endfunction
 
     function automatic real charge_x();
         return CS * (x - cb) + CF * (x - vout) + CX * x;
     endfunction
 
     function automatic real charge_out();
-        return CF * (vout - x) + CL * vout;
+        return CF * (vout - x) + load() * vout;
     endfunction
 
     function automatic real charge_b();
@@ -164,10 +173,10 @@ module elacas_model #(
     task automatic node_levels(input real cx_total, input real q_total);
         real a22, det;
         if (s_fb === 1'b1) begin
-            x    = (q_total + qo) / (cx_total - CF + CL);
+            x    = (q_total + qo) / (cx_total - CF + load());
             vout = x;
         end else begin
-            a22  = CF + CL;
+            a22  = CF + load();
             det  = cx_total * a22 - CF * CF;
             x    = (q_total * a22 + CF * qo) / det;
             vout = (cx_total * qo + CF * q_total) / det;
@@ -221,6 +230,18 @@ module elacas_model #(
             qb   = charge_b();
         end
 
+        // CC, the carry capacitor, follows vout while S_fb is open and is laid
+        // onto v2 when S_fb closes, taking its charge from one node to the
+        // other.
+        if (s_fb === 1'b1 && !laid) begin
+            laid = 1;
+            qo = qo - CC * vout;
+            v2 = (C2 * v2 + CC * (vout - V2OP)) / (C2 + CC);
+        end else if (s_fb !== 1'b1 && laid) begin
+            laid = 0;
+            qo = qo + CC * (V2OP + v2);
+        end
+
         // stage currents
         i1   = steer(GM1 * (x - vcmx), I1HI, I1LO);
         i2   = steer(GM2 * v1, I2HI, I2LO);
@@ -231,7 +252,7 @@ module elacas_model #(
 
         // stage nodes and output charge
         v1 = v1 + DT * (i1 - G1 * v1) / C1;
-        v2 = v2 + DT * (i2 - G2 * v2) / C2;
+        v2 = v2 + DT * (i2 - G2 * v2) / (laid ? C2 + CC : C2);
         qo = qo + DT * iout;
 
         redistribute();

@@ -66,6 +66,25 @@ def read_wrdata(path, names, complex_values=False, min_rows=2):
 
 
 # -----------------------------------------------------------------------------
+# Residues
+# -----------------------------------------------------------------------------
+
+def residue_error(t, v, times, ideal, full_scale):
+    """Worst residue error after their mean, in % of full scale, and that mean.
+
+    Each residue is read from v at its time in `times` and compared with its
+    entry in `ideal`, as the stage benches judge a sequence of conversions.
+    """
+    if len(times) != len(ideal) or len(times) < 2:
+        raise MeasureError(f"{len(times)} reading times for {len(ideal)} ideal residues")
+    if not full_scale > 0:
+        raise MeasureError(f"full scale {full_scale} is not positive")
+    errors = np.array([value_at(t, v, time) - level for time, level in zip(times, ideal)])
+    mean = float(errors.mean())
+    return float(np.max(np.abs(errors - mean))) / full_scale * 100.0, mean
+
+
+# -----------------------------------------------------------------------------
 # Time domain
 # -----------------------------------------------------------------------------
 

@@ -10,6 +10,7 @@ import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -47,6 +48,22 @@ END         = WARMUP + PHI2_RISE + PHASE2 - 0.1 * NS   # phi2 starts to fall
 STEP_MAX    = 200e-12      # s
 AC_SWEEP    = "dec 40 1e3 1e10"
 HOLD_L      = "1e9"        # H, DC-only paths of the loop-gain runs
+
+# Residues that alternate between the ends of the range, as a full-scale
+# input near Nyquist gives: a warm-up conversion at the middle, then 1.30 V
+# (VIN 1.30 V, dac_p) and 0.50 V (VIN 0.50 V, dac_n) in turn, each read 0.3 ns
+# before phi2 falls. The error is taken after the mean, over the 0.8 V range.
+# The sequence runs only at the corners below, where its row holds it,
+# because at every judged code it doubles the bench's run time.
+ALT_CORNERS = ("tt",)
+ALT_PERIOD  = 100 * NS
+ALT_PHASE2  = 47.5 * NS
+ALT_READ    = 97.2 * NS
+ALT_WARMUP  = (0.90, "m")
+ALT_PAIR    = ((1.30, "p"), (0.50, "n"))
+ALT_COUNT   = 16
+ALT_RANGE   = 0.8          # V, residue full scale
+ALT_LEVELS  = {"p": 1.05, "m": 0.85, "n": 0.65}
 
 # production test, whose code the part keeps at every temperature and supply
 PROD_TEMP   = 27           # C
@@ -229,6 +246,59 @@ wrdata {output} v(phi2) {NEXT_CAP}
 """
 
 
+def alternate_conversions():
+    """Input, decision and ideal residue of every period, warm-up first."""
+    conversions = [ALT_WARMUP] + [ALT_PAIR[k % 2] for k in range(ALT_COUNT)]
+    return [(vin, dac, VCMX + 2 * (vin - ALT_LEVELS[dac])) for vin, dac in conversions]
+
+
+def alternate_deck(code, vdd, header, netlist, output="alternate.txt"):
+    conversions = alternate_conversions()
+
+    # each input and decision changes 1 ns before phi1 rises
+    def pwl(levels):
+        points = [f"0 {levels[0]:g}"]
+        for k in range(1, len(levels)):
+            start = k * ALT_PERIOD / NS
+            points += [f"{start - 1:g}n {levels[k - 1]:g}", f"{start - 0.8:g}n {levels[k]:g}"]
+        return "PWL(" + " ".join(points) + ")"
+
+    vin = pwl([level for level, _, _ in conversions])
+    dac_p = pwl([vdd if dac == "p" else 0 for _, dac, _ in conversions])
+    dac_n = pwl([vdd if dac == "n" else 0 for _, dac, _ in conversions])
+    stop = len(conversions) * ALT_PERIOD / NS
+    keep = [line for line in pins(vdd, code, f"PWL(0 0 5n 0 5.2n {vdd})").splitlines()
+            if not re.match(r"[VR](vin|dac_p|dac_n)\b", line)]
+    return f"""* trim alternating residues, code {code}
+.include {header}
+.include {netlist}
+.include {STAGE}
+.param tper={ALT_PERIOD / NS:g}n tp2={ALT_PHASE2 / NS:g}n
+.include {SUPPLY}
+.include {ENV}
+
+xdut {STAGE_PINS} elacas
+{chr(10).join(keep)}
+Vvin vin_s 0 {vin}
+Rvin vin_s vin 100
+Vdac_p dac_p_s 0 {dac_p}
+Rdac_p dac_p_s dac_p 100
+Vdac_n dac_n_s 0 {dac_n}
+Rdac_n dac_n_s dac_n 100
+Vnpre vnpre 0 DC {VREFM}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save {NEXT_CAP}
+option klu reltol=1e-4
+tran 100p {stop:g}n 0 0.1n
+wrdata {output} {NEXT_CAP}
+.endc
+.end
+"""
+
+
 def boost_deck(vdd, header, netlist, plates):
     top, bottom = plates
     return f"""* trim boost voltage of elacas_switch
@@ -352,6 +422,15 @@ def measure_step(path):
     return overshoot, settle, peak, measure.value_at(t, cap, edge), final
 
 
+def measure_alternate(path):
+    """Worst error after the mean of the judged residues, and that mean in V."""
+    t, vectors = measure.read_wrdata(path, [NEXT_CAP], min_rows=100)
+    conversions = alternate_conversions()[1:]
+    times = [(k + 1) * ALT_PERIOD + ALT_READ for k in range(len(conversions))]
+    ideal = [residue for _, _, residue in conversions]
+    return measure.residue_error(t, vectors[NEXT_CAP], times, ideal, ALT_RANGE)
+
+
 def measure_boost(path, plates):
     names = [f"v(xs.{plate})".lower() for plate in plates]
     t, vectors = measure.read_wrdata(path, names, min_rows=100)
@@ -464,32 +543,52 @@ def step_run(directory, name, code, vdd, header, netlist, notes):
     return overshoot, settle, peak
 
 
-def step_runs(directory, names, vdd, header, netlist, notes, workers=1):
-    """Headline steps of several codes, at most `workers` runs at once.
+def pooled(calls, workers):
+    """Each call of {key: call}, at most `workers` at once, results by key.
 
-    names maps each code to its run's name. Results and notes come back in the
-    order of names, whichever run ends first. A failed run stops the runs not
-    yet started and raises once the running ones have ended.
+    Results come back in the order of calls, whichever ends first. A failed
+    call stops the calls not yet started and raises once the running ones
+    have ended.
     """
     if workers < 1:
         raise TrimError(f"{workers} workers, fewer than one")
+    pool = ThreadPoolExecutor(max_workers=workers)
+    try:
+        futures = {key: pool.submit(call) for key, call in calls.items()}
+        return {key: future.result() for key, future in futures.items()}
+    finally:
+        pool.shutdown(cancel_futures=True)
 
+
+def step_runs(directory, names, vdd, header, netlist, notes, workers=1):
+    """Headline steps of several codes, at most `workers` runs at once.
+
+    names maps each code to its run's name, and results and notes come back
+    in that order.
+    """
     def one(code, name):
         own = []
         return step_run(directory, name, code, vdd, header, netlist, own), own
 
-    pool = ThreadPoolExecutor(max_workers=workers)
-    try:
-        futures = {code: pool.submit(one, code, name) for code, name in names.items()}
-        results = {code: future.result() for code, future in futures.items()}
-    finally:
-        pool.shutdown(cancel_futures=True)
-
+    results = pooled({code: partial(one, code, name) for code, name in names.items()}, workers)
     steps = {}
     for code, (step, own) in results.items():
         steps[code] = step
         notes.extend(own)
     return steps
+
+
+def alternate_runs(directory, codes, vdd, header, netlist, notes, workers=1):
+    """Alternating residues at each code, at most `workers` runs at once."""
+    def one(code):
+        name = f"alternate_c{code}"
+        path, _ = simulate(directory, name, alternate_deck(code, vdd, header, netlist, f"{name}.wr"), f"{name}.wr")
+        return measure_alternate(path)
+
+    results = pooled({code: partial(one, code) for code in codes}, workers)
+    for code, (error, mean) in results.items():
+        notes.append(f"alternate_c{code}: worst error {error:.4f}% after the mean, mean {mean * 1e3:+.3f} mV")
+    return {code: error for code, (error, _) in results.items()}
 
 
 def production_search(directory, header, netlist, temp, vdd, notes, workers=1):
@@ -567,6 +666,15 @@ def main():
     figure("peak_pct", corner[code][2])
     figure("settle_ns", settle[worst] / NS)
     figure("settle_code", worst)
+
+    # residues alternating across the range at every judged code
+    if setting("SIGNOFF_CORNER") in ALT_CORNERS:
+        alternate = alternate_runs(directory, judged, vdd, header, netlist, notes, WORKERS)
+        for step_code, value in alternate.items():
+            figure(f"alternate_error_pct_c{step_code}", value)
+        worst = measure.worst_code(alternate)
+        figure("alternate_error_pct", alternate[worst])
+        figure("alternate_code", worst)
 
     # boost voltage that clocking leaves on a switch
     plates = boost_plates(netlist)

@@ -424,3 +424,46 @@ def test_loop_gain_fails():
         measure.phase_margin(FREQ, np.full(FREQ.size, 1e4 + 0j))
     with pytest.raises(MeasureError):
         measure.phase_margin(FREQ[::-1], loop)
+
+
+# -----------------------------------------------------------------------------
+# Residues
+# -----------------------------------------------------------------------------
+
+def residue_record():
+    t = np.linspace(0, 400 * NS, 4001)
+    v = np.select([t < 100 * NS, t < 200 * NS, t < 300 * NS], [0.9, 1.3012, 0.5004], 0.9008)
+    return t, v
+
+
+def test_residue_error_known():
+    t, v = residue_record()
+    error, mean = measure.residue_error(t, v, [150 * NS, 250 * NS, 350 * NS], [1.3, 0.5, 0.9], 0.8)
+    assert mean == pytest.approx(0.8e-3, abs=1e-9)
+    assert error == pytest.approx(0.4e-3 / 0.8 * 100, rel=1e-6)
+
+
+def test_residue_error_both_orders():
+    t, v = residue_record()
+    forward = measure.residue_error(t, v, [150 * NS, 250 * NS], [1.3, 0.5], 0.8)
+    backward = measure.residue_error(t, v, [250 * NS, 150 * NS], [0.5, 1.3], 0.8)
+    assert forward == pytest.approx(backward)
+    assert forward[0] == pytest.approx(0.4e-3 / 0.8 * 100, rel=1e-6)
+
+
+def test_residue_error_sign_of_mean():
+    t, v = residue_record()
+    _, mean = measure.residue_error(t, -v, [150 * NS, 250 * NS], [-1.3, -0.5], 0.8)
+    assert mean == pytest.approx(-0.8e-3, abs=1e-9)
+
+
+@pytest.mark.parametrize("times, ideal, scale", [
+    ([150 * NS, 250 * NS], [1.3], 0.8),
+    ([150 * NS], [1.3], 0.8),
+    ([150 * NS, 450 * NS], [1.3, 0.9], 0.8),
+    ([150 * NS, 250 * NS], [1.3, 0.5], 0.0),
+])
+def test_residue_error_fails(times, ideal, scale):
+    t, v = residue_record()
+    with pytest.raises(MeasureError):
+        measure.residue_error(t, v, times, ideal, scale)

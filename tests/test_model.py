@@ -289,5 +289,5 @@ def test_model_holds_charge_and_follows_the_code(tmp_path):
                     str(CASES / "model_hold_tb.sv")], check=True, capture_output=True)
     run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=tmp_path)
     assert run.returncode == 0
-    assert "checks = 6" in run.stdout
+    assert "checks = 8" in run.stdout
     assert "failures = 0" in run.stdout, run.stdout

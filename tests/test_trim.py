@@ -32,7 +32,7 @@ def test_loop_stage():
     subckts = [line for line in lines if line.lower().startswith(".subckt")]
     assert subckts == [".subckt elacas_loop vdd vss vin vout vcmx vrefp vrefm vrefn iref phi1 phi1e phi2 "
                        "dac_p dac_n trim2 trim1 trim0 rst_n lg_x sum"]
-    assert "xamp lg_x vcmx vout iref tr0 tr1 tr2 tr0_b tr1_b tr2_b vdd vss elacas_amp" in lines
+    assert "xamp lg_x vcmx vout iref tr0 tr1 tr2 tr0_b tr1_b tr2_b vss vdd vdd vss elacas_amp" in lines
     assert "xsfb vout sum s_fb s_fb_b vdd vss elacas_switch" in lines
     assert f".include {CASES / 'amp_levels.spice'}" in lines
     control = [line for line in lines if line.startswith("xctrl")]
@@ -211,6 +211,87 @@ def test_measure_step_without_warmup(tmp_path):
     write_step(tmp_path / "step.txt", start=0)
     with pytest.raises(MeasureError):
         trim.measure_step(tmp_path / "step.txt")
+
+
+# -----------------------------------------------------------------------------
+# Alternating residues
+# -----------------------------------------------------------------------------
+
+def write_alternate(path, errors, stop=None):
+    """The next stage's capacitor at each period's residue plus its error, held all period."""
+    conversions = trim.alternate_conversions()
+    stop = stop if stop is not None else len(conversions) * trim.ALT_PERIOD
+    t = np.arange(0, stop / NS + 1e-9, 0.1) * NS
+    period = np.minimum((t / trim.ALT_PERIOD).astype(int), len(conversions) - 1)
+    levels = np.array([residue for _, _, residue in conversions])
+    offsets = np.array([0.0] + list(errors))
+    cap = levels[period] + offsets[period]
+    rows = ["time v(nload)"] + [f"{a:.10e} {b:.10e}" for a, b in zip(t, cap)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_alternate_conversions():
+    conversions = trim.alternate_conversions()
+    assert len(conversions) == trim.ALT_COUNT + 1
+    assert conversions[0] == (0.90, "m", pytest.approx(0.90))
+    assert [round(residue, 6) for _, _, residue in conversions[1:5]] == [1.30, 0.50, 1.30, 0.50]
+    assert [dac for _, dac, _ in conversions[1:5]] == ["p", "n", "p", "n"]
+
+
+def test_alternate_deck_sequence():
+    deck = trim.alternate_deck(5, 1.8, Path("/run/header.spice"), Path("/run/cells.spice"), "alternate_c5.wr")
+    vin = next(line for line in deck.splitlines() if line.startswith("Vvin "))
+    dac_p = next(line for line in deck.splitlines() if line.startswith("Vdac_p "))
+    assert "99n 0.9 99.2n 1.3 199n 1.3 199.2n 0.5 299n 0.5 299.2n 1.3" in vin
+    assert "99n 0 99.2n 1.8 199n 1.8 199.2n 0 299n 0 299.2n 1.8" in dac_p
+    assert "Rvin vin_s vin 100" in deck
+    assert "Vtrim0 trim0_s 0 DC 1.8" in deck and "Vtrim1 trim1_s 0 DC 0" in deck
+    assert f"tran 100p {(trim.ALT_COUNT + 1) * 100:g}n" in deck
+    assert "wrdata alternate_c5.wr v(nload)" in deck
+    assert len([line for line in deck.splitlines() if line.startswith("Vvin")]) == 1
+
+
+def test_measure_alternate_known(tmp_path):
+    # 1.30 V residues read 0.8 mV high and 0.50 V ones 0.4 mV low around a +2 mV mean
+    errors = [2.8e-3 if k % 2 == 0 else 1.2e-3 for k in range(trim.ALT_COUNT)]
+    write_alternate(tmp_path / "alt.txt", errors)
+    error, mean = trim.measure_alternate(tmp_path / "alt.txt")
+    assert mean == pytest.approx(2.0e-3, abs=1e-7)
+    assert error == pytest.approx(0.8e-3 / 0.8 * 100, rel=1e-3)
+
+
+def test_measure_alternate_reads_before_phi2_falls(tmp_path):
+    # a value that lands after the reading time of the last conversion is not seen
+    errors = [0.0] * trim.ALT_COUNT
+    errors[-1] = 4e-3
+    write_alternate(tmp_path / "alt.txt", errors)
+    error, _ = trim.measure_alternate(tmp_path / "alt.txt")
+    assert error == pytest.approx((4e-3 - 4e-3 / trim.ALT_COUNT) / 0.8 * 100, rel=1e-3)
+
+
+def test_measure_alternate_short_record(tmp_path):
+    write_alternate(tmp_path / "alt.txt", [0.0] * trim.ALT_COUNT, stop=(trim.ALT_COUNT - 1) * trim.ALT_PERIOD)
+    with pytest.raises(MeasureError):
+        trim.measure_alternate(tmp_path / "alt.txt")
+
+
+def test_measure_alternate_garbled(tmp_path):
+    (tmp_path / "alt.txt").write_text("time v(nload)\n0 0.8\n1e-9 abc\n")
+    with pytest.raises(MeasureError):
+        trim.measure_alternate(tmp_path / "alt.txt")
+
+
+def test_alternate_runs_worst_and_order(monkeypatch, tmp_path):
+    results = {2: 0.061, 4: 0.083, 3: 0.072}
+    monkeypatch.setattr(trim, "simulate", lambda directory, name, deck, output: (Path(name), ""))
+    monkeypatch.setattr(trim, "measure_alternate", lambda path: (results[int(str(path).split("_c")[1])], 1e-3))
+    notes = []
+    found = trim.alternate_runs(tmp_path, [2, 4, 3], 1.8, Path("h"), Path("n"), notes, workers=2)
+    assert found == results
+    assert list(found) == [2, 4, 3]
+    assert len(notes) == 3
+    with pytest.raises(TrimError):
+        trim.alternate_runs(tmp_path, [2], 1.8, Path("h"), Path("n"), notes, workers=0)
 
 
 def test_step_deck_record_name():

@@ -10,7 +10,7 @@ module model_hold_tb;
     real        vout;
     logic       s_in, s_fb, s_rp, s_rm, s_rn;
     logic [2:0] tr;
-    real        qx, qb, expected;
+    real        qx, qb, expected, v2_before, vout_before;
     int         checks = 0, failures = 0;
 
     elacas_model stage (.*);
@@ -48,6 +48,18 @@ module model_hold_tb;
         #45ns;
         expected = 0.80 + 2.0 * (1.20 - 1.05);
         check($sformatf("residue %.5f V, expected %.5f V", vout, expected), magnitude(vout - expected) < 2e-3);
+
+        // CC carries vout's level onto v2 as S_fb closes
+        s_rp = 1'b0;
+        #1ns;
+        v2_before = stage.v2;
+        vout_before = vout;
+        s_fb = 1'b1;
+        #0.05ns;
+        expected = (stage.C2 * v2_before + stage.CC * (vout_before - stage.V2OP)) / (stage.C2 + stage.CC);
+        check($sformatf("v2 %.6f V after CC, expected %.6f V", stage.v2, expected), magnitude(stage.v2 - expected) < 2e-4);
+        check("CC moved v2 by more than 1 mV", magnitude(stage.v2 - v2_before) > 1e-3);
+        s_fb = 1'b0;
 
         // OTA3 follows the trim code: tail (7 + code) / 11 at CODE 4
         tr = 3'd0;

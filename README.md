@@ -46,7 +46,7 @@ sign-off configuration lists.
 | elacas_switch | cells/elacas_switch.spice | transmission gate with a bootstrapped NMOS gate |
 | elacas_tg | cells/elacas_tg.spice | plain transmission gate, for VREFN |
 | elacas_ctrl | rtl/elacas_ctrl.sv | switch enables, decision register, trim buffers |
-| elacas_amp | cells/elacas_amp.spice | core, bias, stage loads and wire loads outside the core |
+| elacas_amp | cells/elacas_amp.spice | core, bias, stage loads, the carry capacitor CC with its two switches, and wire loads outside the core |
 | elacas | cells/elacas.spice | the stage: Cs, Cf, switches, the dummy that takes back S_fb's charge, control, amplifier |
 
 ## 2 Results
@@ -68,34 +68,35 @@ and ff_hot, passes in signoff/elacas_core.toml.
 | Row | Limit | Unit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|---|
 | dc_gain | at least 84 | dB | 105 | 96.361 | ff_hot | met on the schematic |
-| phase_margin | at least 55 | deg | 73.67 | 70.926 | ss_cold | met on the schematic |
-| settling | at most 40 | ns | 42.19 | 96.564 | ss_hot | missed on the schematic |
-| gain_error | at most 0.05 | % | 0.04693 | 0.27291 | ff_hot | missed on the schematic |
-| offset_sigma | at most 5 | mV | 1.913 | 1.9125 | tt, sigma of 30 samples | met on the schematic |
-| supply_current | at most 1.4 | mA | 1.391 | 1.3914 | tt | met on the schematic |
-| model_agreement | at most 15 | % | 13.15 | 29.177 | ff_cold | missed on the schematic |
-| function_typical | at most 0.1 | % | 0.05796 | 0.057959 | tt | met on the schematic |
-| function | at most 0.1 | % | 0.4895 | 2.0401 | ff_hot | missed on the schematic |
-| reset_phase_margin | at least 45 | deg | 74.06 | 70.86 | ff_hot | met on the schematic |
-| powerup | at most 0.1 | % | 0.2969 | 1.9642 | ff_hot | missed on the schematic |
+| phase_margin | at least 55 | deg | 73.1 | 71.391 | ss_cold | met on the schematic |
+| settling | at most 40 | ns | 50.38 | 105.25 | ss_hot | missed on the schematic |
+| gain_error | at most 0.05 | % | 0.07258 | 0.28182 | ff_hot | missed on the schematic |
+| offset_sigma | at most 5 | mV | 1.91 | 1.9102 | tt, sigma of 30 samples | met on the schematic |
+| supply_current | at most 1.4 | mA | 1.392 | 1.3918 | tt | met on the schematic |
+| model_agreement | at most 15 | % | 16.95 | 27.512 | ff_cold | missed on the schematic |
+| function_typical | at most 0.1 | % | 0.06822 | 0.068223 | tt | met on the schematic |
+| function | at most 0.1 | % | 0.5052 | 2.0392 | ff_hot | missed on the schematic |
+| reset_phase_margin | at least 45 | deg | 74.05 | 70.857 | ff_hot | met on the schematic |
+| powerup | at most 0.1 | % | 0.457 | 2.0181 | ff_hot | missed on the schematic |
 | logic_bench | at most 0 |  | 0 | 0 | tt | met |
 | flow_violations | at most 0 |  | 0 | 0 | tt | met |
 | flow_setup_slack | at least 0 | ns | 0.2596 | 0.2596 | tt | met |
 | flow_hold_slack | at least 0 | ns | 0.1985 | 0.1985 | tt | met |
-| settling_stretch | at most 30 | ns | 42.19 | 96.564 | ss_hot | missed on the schematic (stretch) |
-| noise_stretch | at most 150 | uV | 760.4 | 814.7 | ff_cold temp=125 | missed on the schematic (stretch) |
+| settling_stretch | at most 30 | ns | 50.38 | 105.25 | ss_hot | missed on the schematic (stretch) |
+| noise_stretch | at most 150 | uV | 762.7 | 815.72 | ff_cold temp=125 | missed on the schematic (stretch) |
 | switch_ron | at most 200 | ohm | 48.72 | 71.807 | ss_hot | met on the schematic |
 | switch_ron_tg | at most 200 | ohm | 71.65 | 131.86 | ss_hot | met on the schematic |
 | switch_ron_fb | at most 100 | ohm | 48.53 | 71.807 | ss_hot | met on the schematic |
 | headroom | at least 0 | V | 0.0337 | 0.013283 | ss_cold | met on the schematic |
-| trim_code | at least 1, at most 6 |  | 4 | 2 | ss_cold | met on the schematic |
+| trim_code | at least 1, at most 6 |  | 4 | 4 | tt | met on the schematic |
 | dc_gain_mismatch | at least 84 | dB |  | 102.48 | tt sample 13 | met on the schematic |
-| dc_gain_mismatch_ss_cold | at least 84 | dB |  | 92.155 | ss_cold sample 12 | met on the schematic |
-| dc_gain_top | at least 84 | dB | 104.1 | 95.889 | ff_hot | met on the schematic |
-| output_offset | at least -25, at most 25 | mV | 1.551 | -9.5643 | ff_hot | met on the schematic |
+| dc_gain_mismatch_ss_cold | at least 84 | dB |  | 99.662 | ss_cold sample 24 | met on the schematic |
+| dc_gain_top | at least 84 | dB | 104.1 | 95.854 | ff_hot | met on the schematic |
+| function_alternating | at most 0.1 | % | 0.07254 | 0.072539 | tt | met on the schematic |
+| output_offset | at least -25, at most 25 | mV | -0.681 | -11.134 | ff_hot | met on the schematic |
 | ctrl_levels | at most 0 |  | 0 | 0 | tt | met on the schematic |
 
-Figures from `signoff run signoff/elacas.toml` on the cells of this revision, with the extracted core (2026-12-25).
+Figures from `signoff run signoff/elacas.toml` on the cells of this revision, with the extracted core (2026-12-26).
 
 The headline step at tt with the chosen code (4) is plotted below, with the
 extracted core. The plot is drawn by scripts/plot_step.py from the trim bench's
@@ -103,18 +104,32 @@ record of the same run.
 
 ![Headline step at tt](doc/step_tt.png)
 
-The residue rows (function, function_typical and powerup) judge each residue
-after the mean error of their conversions is removed, as the later stages and
-the digital correction of a pipeline remove a common offset. That mean is the
-stage's output offset, and the own row output_offset holds it between -25 and
-+25 mV, a quarter of the sub-converter's 0.1 V redundancy. An NMOS dummy on x,
-switched on as S_fb opens, takes back the charge that S_fb leaves there, and an
-off PMOS on x returns the current that the n+ junctions on x leak at 125 C,
-which drifted the output by 1.1 mV/us (design failures, item 23). The residue
-bench reads +1.6 mV at tt and -9.6 to +5.4 mV over the five corners in the
-sign-off run of the table above, against +31.7 to +61.0 mV on the cells of the
-previous revision with the dummy removed (`signoff sim` of the residue bench at
-each corner).
+The residue rows (function, function_typical, function_alternating and
+powerup) judge each residue after the mean error of their conversions is
+removed, as the later stages and the digital correction of a pipeline remove a
+common offset. That mean is the stage's output offset, and the own row
+output_offset holds it between -25 and +25 mV, a quarter of the
+sub-converter's 0.1 V redundancy. An NMOS dummy on x, switched on as S_fb
+opens, takes back the charge that S_fb leaves there, and an off PMOS on x
+returns the current that the n+ junctions on x leak at 125 C, which drifted the
+output by 1.1 mV/us (design failures, item 23). The residue bench reads
+-0.7 mV at tt and -11.1 to +4.8 mV over the five corners in the sign-off run
+of the table above, against +31.7 to +61.0 mV on the cells of an earlier
+revision with the dummy removed (`signoff sim` of the residue bench at each
+corner).
+
+A residue also leaves v2, OTA3's input, at the level that holds it, about
+81 mV lower for every volt above VCMX, and the unity-gain reset brings v2 back
+only through OTA2, at the doublet's slow pole. CC, a 0.1 pF capacitor in
+elacas_amp, follows vout while S_fb is open and is laid onto v2 as S_fb
+closes, so that its charge returns v2 at once to about its reset level. On the
+cells of the previous revision, without CC, a residue carried 0.8 to 1.5 mV
+for every volt of the one before, and residues alternating between 1.30 and
+0.50 V read 0.107% at tt (design failures, item 24). The trim bench runs that
+sequence at every code that the production procedure picks, and the own row
+function_alternating holds it within the function_typical limit at tt. In the
+sign-off run of the table above it reads 0.044, 0.059 and 0.073% at codes 3, 4
+and 5.
 
 The noise figure is an estimate from .noise of the two static phases, 1 kHz to
 100 GHz, plus kT/C, not a periodic noise analysis. The reset stores the
@@ -127,11 +142,12 @@ input with the weight 1/G, as VCMX reaches the residue, while white noise keeps
 the power of both samples. The switches, references and next-stage load count
 once in each phase. scripts/noise_estimate.py sums the per-device spectra that
 the noise bench writes, and gives each block's share of the noise power. In the sign-off run
-of the table above (tt at 125 C, extracted core, 760.4 uV in all), OTA1 gives
-79.1% of the input-referred noise power, GMO 8.7%, GMF 4.6%, the bias 3.0% and
+of the table above (tt at 125 C, extracted core, 762.7 uV in all), OTA1 gives
+79.2% of the input-referred noise power, GMO 8.7%, GMF 4.6%, the bias 3.0% and
 OTA2 1.7%, and OTA1's input pair alone gives 59%.
-At one corner the operating point converged only by ngspice's transient
-fallback. The trim code is chosen at 27 C and 1.8 V with the corner's process,
+In the noise bench at ss_cold and ss_hot, both at 125 C, the operating point
+converged only by ngspice's true gmin stepping, after dynamic gmin stepping
+failed. The trim code is chosen at 27 C and 1.8 V with the corner's process,
 and held at the corner's own temperature and supply.
 
 ## 3 Ports
