@@ -3,6 +3,7 @@
 # =============================================================================
 
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -291,3 +292,32 @@ def test_model_holds_charge_and_follows_the_code(tmp_path):
     assert run.returncode == 0
     assert "checks = 8" in run.stdout
     assert "failures = 0" in run.stdout, run.stdout
+
+
+# -----------------------------------------------------------------------------
+# Capacitor units of the blocks bench
+# -----------------------------------------------------------------------------
+# The blocks bench measures Cs, Cf and CC on units of its own, so each unit
+# must keep the size of the stage's capacitor that the model takes it for.
+
+def mim_size(text, name):
+    found = re.findall(rf"^{name}\s.*?sky130_fd_pr__cap_mim_m3_1\s+W=(\S+)\s+L=(\S+)", text, re.MULTILINE)
+    assert len(found) == 1, f"{name}: {len(found)} MIM lines"
+    return found[0]
+
+
+@pytest.mark.parametrize("unit, cell, name", [
+    ("XCSu", "elacas.spice", "XCS1"),
+    ("XCSu", "elacas.spice", "XCS2"),
+    ("XCFu", "elacas.spice", "XCF"),
+    ("XCCu", "elacas_amp.spice", "XCC"),
+])
+def test_blocks_units_match_the_stage(unit, cell, name):
+    blocks = (ROOT / "benches" / "blocks.sp").read_text()
+    stage = (ROOT / "cells" / cell).read_text()
+    assert mim_size(blocks, unit) == mim_size(stage, name)
+
+
+def test_mim_size_fails_on_a_missing_unit():
+    with pytest.raises(AssertionError):
+        mim_size("XCSu a 0 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=1\n", "XCCu")

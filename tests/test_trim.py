@@ -260,8 +260,8 @@ def test_measure_alternate_known(tmp_path):
     assert error == pytest.approx(0.8e-3 / 0.8 * 100, rel=1e-3)
 
 
-def test_measure_alternate_reads_before_phi2_falls(tmp_path):
-    # a value that lands after the reading time of the last conversion is not seen
+def test_measure_alternate_one_residue_off(tmp_path):
+    # the last residue alone reads 4 mV high; the worst is its distance from the mean of all
     errors = [0.0] * trim.ALT_COUNT
     errors[-1] = 4e-3
     write_alternate(tmp_path / "alt.txt", errors)
