@@ -154,7 +154,9 @@ The stage is specified over the conditions below.
 
 In each 100 ns period phi1 is high from 0 to 47.5 ns, phi1e from 0 to 46.5 ns
 and phi2 from 50 to 97.5 ns, with 0.2 ns edges. The references are held by 50
-pF behind 10 ohm, as the testbenches apply them.
+pF behind 10 ohm, as the testbenches apply them. The trim bench's sequence of
+residues spread over the range drives the clocks from kit buffers instead, and
+puts the 10 ohm between each reference's 50 pF and its pin.
 
 The figures of section 4 are taken at the five corners below. The passives
 follow the transistors, and IREF moves with them.
@@ -497,6 +499,20 @@ The function_alternating row holds residues that alternate between 1.30 and
 production procedure picks at tt. Without CC each residue carried 0.8 to 1.5
 mV for every volt of the one before, and that sequence read 0.107% at tt on
 the previous revision (design failures, item 24).
+
+The function_spread row holds twelve residues spread from 0.5 to 1.3 V in a
+scrambled order, after four warm-up conversions, at every code that the
+production procedure picks at tt. Its run drives the clocks from kit buffers
+(buf_2) and the next stage's switch from buf_8 and inv_4, holds the references
+behind 10 ohm from their 50 pF, feeds VIN through 50 ohm and reads each residue
+0.1 ns before the next stage's switch starts to open. It reads 0.063, 0.079
+and 0.095% at codes 3, 4 and 5 in the run above, 0.005% under the limit at
+code 5. Most of that error, and most of the gain error at tt, comes from the
+reset: as phase 1 starts, the next input's step onto Cs and the last residue
+reach x, and the slow path has not settled them when S_fb opens. In bounds
+with ideal elements, a phase 1 of 247.5 ns read 0.030 and 0.052% at codes 3
+and 5, and a switch that ties x to VCMX for the first 5 ns of phase 1 read
+0.027 and 0.048%. That switch is not built (design failures, item 25).
 
 4.2 Curves
 ----------
@@ -1078,7 +1094,7 @@ the sign-off run named in section 4.1 with the extracted core.
      - (loop gain share)
      - 0.0454
      - 0.1761 at ff_hot
-     - gain_error row x 0.5 V / 0.8 V; holds the loop gain, the feedthrough and the signal-dependent charge injection
+     - gain_error row x 0.5 V / 0.8 V; holds the loop gain, the feedthrough, the signal-dependent charge injection and the reset's incomplete settling
    * - incomplete settling
      - 0.03
      - 0.0115
@@ -1106,16 +1122,20 @@ the sign-off run named in section 4.1 with the extracted core.
      - two times the amplifier part of the noise estimate at 125 C, one sigma
 
 The loop gain stays within its share, kT/C uses all of its share and the
-capacitor mismatch a little more (0.0307%). The static gain error exceeds the loop gain's share at every corner, and the
-incomplete settling exceeds its share at ff_cold and ff_hot, where the slow
-tail is still 0.03 and 0.1% of full scale when the next stage samples. The
-gain error that the gainerr bench reads depends on the residue before its
-conversions (design failures, item 24), and both it and the mismatch share,
-which the offset bench measures with the same conversions, carry that
-dependence. Added at each corner, the measured shares exceed 0.1% of full
-scale at tt (0.108%), ss_hot (0.119%), ff_cold (0.129%) and ff_hot (0.324%),
-and stay within it at ss_cold (0.089%). The amplifier's own noise, which the
-budget does not list, is larger than all of them.
+capacitor mismatch a little more (0.0307%). The static gain error exceeds the
+loop gain's share at every corner, and the incomplete settling exceeds its
+share at ff_cold and ff_hot, where the slow tail is still 0.03 and 0.1% of
+full scale when the next stage samples. The gain error that the gainerr bench
+reads depends on the residue before its conversions (design failures, item
+24), and both it and the mismatch share, which the offset bench measures with
+the same conversions, carry that dependence. At tt most of the static gain
+error is the reset's, which leaves x off by an amount that follows the next
+input when S_fb opens: with phase 1 lengthened to 247.5 ns in a bound, the
+settled gain error fell from -0.071% to -0.005% (design failures, item 25).
+Added at each corner, the measured shares exceed 0.1% of full scale at tt
+(0.108%), ss_hot (0.119%), ff_cold (0.129%) and ff_hot (0.324%), and stay
+within it at ss_cold (0.089%). The amplifier's own noise, which the budget
+does not list, is larger than all of them.
 
 9. Drawn core
 =============
@@ -1137,7 +1157,7 @@ The items below are open and stand on signoff/pending with their best
 figures.
 
 * settling: 105.3 ns at ss_hot (code 3 of the set 3 to 6; 96.6 ns at the production code 4), 90.3 ns at ff_hot (code 3 of 3 to 5), 75.9 ns at ss_cold (code 6 of 3 to 6), 71.2 ns at ff_cold (code 5 of 3 to 5), 50.4 ns at tt (code 3 of 3 to 5; 39.2 ns at code 4), extracted core; the doublet placement leaves a tail of the error that GMO and GMF hold while v2 lags, 0.05 to 0.1% of the step and largest hot, and with CC the residual moves 0.012% of the step a code, so the neighbours of the production code settle later; the integrator placement did not hold the phase margin and DC gain rows with the settling within the supply row (design failures, items 13, 21, 23 and 24; frequency plan, section 3.3)
-* gain_error: 0.282% at ff_hot, 0.103% at ss_hot, 0.073% at tt, 0.070% at ff_cold, 0.037% at ss_cold, extracted core; GMO's input capacitance is seen through the cascode's finite isolation, worst toward the bottom of the range, and the drawn coupling from oo and fo to vout was cut without effect; the settled gain also depends on the residue before it, 0.046% at tt in the bench's order and 0.097% with its inputs reversed before CC, 0.072% and 0.080% with it (design failures, items 16 and 24)
+* gain_error: 0.282% at ff_hot, 0.103% at ss_hot, 0.073% at tt, 0.070% at ff_cold, 0.037% at ss_cold, extracted core; at tt most of it is the reset's: x is sampled before the slow path has settled the kick of the next input and the last residue, and with phase 1 at 247.5 ns in a bound the settled gain error read -0.005% against -0.071%; a switch that ties x to VCMX early in phase 1 is bounded, not built; GMO's input capacitance seen through the cascode's finite isolation was the earlier reading, and the drawn coupling from oo and fo to vout was cut without effect; the settled gain also depends on the residue before it, 0.072% at tt in the bench's order and 0.080% with its inputs reversed (design failures, items 16, 24 and 25)
 * function: 2.04% at ff_hot, 1.42% at ss_hot, 0.99% at ff_cold, 0.52% at ss_cold, 0.51% at tt, extracted core; after an input below or above the range v2 winds up and OTA2 brings it back through the slow path, and the clipped output kicks vb and vbc; ideal bounds on v1 and v2 left 0.58% at ff_hot (design failures, items 14 and 20)
 * powerup: 2.02% at ff_hot, 1.40% at ss_hot, 1.00% at ff_cold, 0.46% at tt, 0.41% at ss_cold, extracted core; the out-of-range conversions after the supply ramp wind v2 up as in the function row
 * model_agreement: 27.5% at ff_cold, 19.9% at ff_hot, 18.3% at ss_hot, 16.9% at tt, 10.6% at ss_cold, extracted core; the model's first-order stages ring less than the transistors' in the main response, and its tail differs by hundredths of a percent of the step, which moves the 0.03% crossing by tens of ns (design failures, items 19 and 24)

@@ -441,7 +441,7 @@ after the sign-off run named in the README's results table.
 5. Cases found after the review of the built stage
 ==================================================
 
-The case below was found in use of the stage after the review of section 4,
+The cases below were found in use of the stage after the review of section 4,
 in the same form.
 
 .. list-table::
@@ -461,3 +461,10 @@ in the same form.
      - CC lays vout's level onto v2 as the reset starts (failures, item 24)
      - row function_alternating
      - met
+   * - U2
+     - Scrambled residues from 0.5 to 1.3 V read 0.101% at code 5 in an
+       outside bench; the reset leaves x unsettled after the input's kick
+     - medium
+     - none yet; an early x-to-VCMX switch is bounded (failures, item 25)
+     - row function_spread
+     - met, 0.095%

@@ -667,3 +667,69 @@ alone. The other figures moved as follows:
   of the tail (item 19), and the corners where one or the other model agrees
   follow from that rather than from CC.
 * The output offset reads -11.1 to +4.8 mV.
+
+
+25. Residues over the range carry the reset's kick (open)
+=========================================================
+
+Residues spread over the range in a scrambled order were reported at 0.068,
+0.085, 0.101 and 0.117% at codes 3 to 6 at tt. That bench was outside the
+project, with the clocks driven by kit buffers, the references behind 10 ohm
+from their decoupling capacitor and VIN through 50 ohm. The production
+procedure's noisy trials pick codes 3 to 5 at tt, so code 5 missed the
+function_typical limit of 0.1%. The stage bench and the function_alternating
+row had passed, for two reasons. The stage bench judges the production code
+alone. The alternating residues lie at the two ends of the range in equal
+numbers, so their mean centres a gain term.
+
+The trim bench now runs that sequence in that environment at every code that
+the procedure picks at tt, and the own row function_spread holds it. The
+sign-off run of this revision reads 0.063, 0.079 and 0.095% at codes 3, 4 and
+5 (extracted core), 0.005% under the limit at code 5. That is about 0.006%
+under the reported figures at each code, which the row does not reproduce
+exactly. The row reads each residue 0.1 ns before the first of the next
+stage's enables crosses half the supply, because that switch's charge already
+moves the capacitor as its enables switch. In a copy of the deck read at a fixed 97.0 to 97.4 ns, code 5
+gave 0.087%. In the environment of the other stage benches, with the clocks
+through 100 ohm, it gave 0.079%.
+
+The cause was bounded on copies of the decks at tt with ideal elements added
+(diagnostic decks under build/, not committed, so their figures can't be
+reproduced from the project):
+
+* The settled gain first. A copy of the gainerr conversions had five inputs
+  at the mid reference and a 300 ns phase 2. At code 4 it read a gain error
+  of -0.071% with phase 1 at 47.5 ns, and -0.005% with phase 1 at 247.5 ns.
+  At the end of phase 1, x stood 0.03 to 0.21 mV below its level in phase 2,
+  by an amount that followed the input's step onto Cs as phase 1 starts. So
+  the gain error at tt was not GMO's input capacitance, as item 16 read it.
+  It was the reset, which had not settled that kick when S_fb opened.
+* The same with the spread sequence. Phase 1 at 247.5 ns read 0.030% at code
+  3 and 0.052% at code 5, against 0.063 and 0.095%. The straight-fit gain was
+  -0.006 and -0.043%, against -0.068 and -0.121%. The reset carries most of
+  the error. Phase 2's tail at the reading carries the rest, and it grows
+  with the code.
+* As phase 1 starts, Cs's bottom plate steps from the last reference to the
+  next input, and S_fb joins vout at the last residue to x. The amplifier
+  takes that charge alone: x is 10 to 17 mV off for 5 to 10 ns, OTA1 is
+  driven hard, and v1 and v2 are pushed from their reset levels. The
+  doublet's slow term, about 30 ns, has not returned them when S_fb opens.
+* x held on a fixed level by an ideal switch for the first 4 or 10 ns of
+  phase 1, S_fb closed as before, read 0.045% and 0.041% at code 5 at 801.5
+  mV, and 0.043% at 800.0 mV. The level need not be the amplifier's own. The
+  small step that x makes when the switch releases it is the same in every
+  conversion, and the reset settles it.
+* An elacas_switch from x to VCMX, driven by ideal 5 ns enables through 100
+  ohm, read 0.048% at code 5 and 0.027% at code 3.
+* Levers that did not help, at code 5 with the codes not chosen again:
+  - C2 cut to 0.32 pF in phase 1, the rest following v2 through an ideal
+    buffer: 0.164%.
+  - OTA2's gm doubled in phase 1 by an ideal 0.3 mS source: 0.092%. Tripled:
+    0.324%.
+  - CC never laid onto v2: 0.161%.
+  - CC at 75 and 125 fF: 0.113 and 0.086%.
+  - C2 at 1.25 and 1.37 pF: 0.111 and 0.078%.
+
+Not built in this revision. The switch from x to VCMX needs an enable that
+ends a few ns after phi1 rises. The stage's clocks, phi1, phi1e and phi2, have
+no such edge, so the enable needs a delay on transistors.

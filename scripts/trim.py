@@ -49,21 +49,52 @@ STEP_MAX    = 200e-12      # s
 AC_SWEEP    = "dec 40 1e3 1e10"
 HOLD_L      = "1e9"        # H, DC-only paths of the loop-gain runs
 
-# Residues that alternate between the ends of the range, as a full-scale
-# input near Nyquist gives: a warm-up conversion at the middle, then 1.30 V
-# (VIN 1.30 V, dac_p) and 0.50 V (VIN 0.50 V, dac_n) in turn, each read 0.3 ns
-# before phi2 falls. The error is taken after the mean, over the 0.8 V range.
-# The sequence runs only at the corners below, where its row holds it,
-# because at every judged code it doubles the bench's run time.
-ALT_CORNERS = ("tt",)
-ALT_PERIOD  = 100 * NS
-ALT_PHASE2  = 47.5 * NS
-ALT_READ    = 97.2 * NS
-ALT_WARMUP  = (0.90, "m")
-ALT_PAIR    = ((1.30, "p"), (0.50, "n"))
-ALT_COUNT   = 16
-ALT_RANGE   = 0.8          # V, residue full scale
-ALT_LEVELS  = {"p": 1.05, "m": 0.85, "n": 0.65}
+# Sequences of conversions at 10 MS/s, each judged after the mean of its
+# judged residues, over the 0.8 V range, as the residue rows judge. Each
+# input and decision is (VIN, reference), and the warm-up conversions come
+# before the judged ones.
+# - alternate: residues between the ends of the range in turn, as a
+#   full-scale input near Nyquist gives, after one conversion at the middle.
+# - spread: residues from 0.5 to 1.3 V in a scrambled order, whose mean
+#   does not centre a gain term as the alternating residues' mean does.
+# They run only at the corners below, where their rows hold them, because at
+# every judged code each one doubles the bench's run time.
+SEQ_CORNERS = ("tt",)
+SEQ_PERIOD  = 100 * NS
+SEQ_PHASE2  = 47.5 * NS
+SEQ_RANGE   = 0.8          # V, residue full scale
+SEQ_LEVELS  = {"p": 1.05, "m": 0.85, "n": 0.65}
+SEQUENCES   = {
+    "alternate": {
+        "env": "plain",
+        "warmup": [(0.90, "m")],
+        "judged": [(1.30, "p"), (0.50, "n")] * 8,
+    },
+    "spread": {
+        "env": "driven",
+        "warmup": [(1.30, "p"), (0.50, "n"), (0.85, "m"), (1.15, "p")],
+        "judged": [(0.50, "n"), (0.65, "n"), (0.70, "m"), (0.85, "m"), (1.00, "m"), (1.05, "m"),
+                   (1.00, "p"), (1.15, "p"), (1.30, "p"), (0.60, "n"), (0.95, "m"), (1.25, "p")],
+    },
+}
+
+# Environments of the sequences. VIN changes 1 ns before phi1 rises.
+# - plain: the environment of the other stage benches, clocks through 100 ohm,
+#   each decision changed with VIN and each residue read 0.3 ns before phi2's
+#   source falls.
+# - driven: clocks from kit buffers, the next stage's switches from a kit
+#   buffer and inverter, references behind 10 ohm from their decoupling
+#   capacitor, VIN through 50 ohm, each decision set 20 ns into phase 1, and
+#   each residue read 0.1 ns before the next stage's switch starts to open,
+#   when the first of its enables crosses half the supply (nx falling or nxb
+#   rising).
+ENVS = {
+    "plain":  {"file": "stage_env.sp", "vin_ohm": 100, "decision_ns": -1.0, "read_ns": 97.2},
+    "driven": {"file": "stage_env_driven.sp", "vin_ohm": 50, "decision_ns": 20.0, "read_ns": None},
+}
+READ_BEFORE = 0.1 * NS     # s, driven reading before the switch opens
+DRIVEN_KIT  = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__inv_4")
+KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # production test, whose code the part keeps at every temperature and supply
 PROD_TEMP   = 27           # C
@@ -77,11 +108,13 @@ SEED        = 1
 # 27 C, so this is an upper bound.
 READ_NOISE  = 1.54e-3      # V rms
 WORKERS     = 2            # step runs at once
+SEQ_WORKERS = 4            # sequence runs at once, at the corners that run them
 
 ROOT        = Path.cwd()
 STAGE       = ROOT / "cells" / "elacas.spice"
 SUPPLY      = ROOT / "benches" / "lib" / "supply.sp"
 ENV         = ROOT / "benches" / "lib" / "stage_env.sp"
+LIB         = ROOT / "benches" / "lib"
 NEXT_CAP    = "v(nload)"
 STAGE_PINS  = "vdd 0 vin vout vcmx vrefp vrefm vrefn iref phi1 phi1e phi2 dac_p dac_n trim2 trim1 trim0 rst_n"
 
@@ -246,41 +279,65 @@ wrdata {output} v(phi2) {NEXT_CAP}
 """
 
 
-def alternate_conversions():
+def sequence_conversions(sequence):
     """Input, decision and ideal residue of every period, warm-up first."""
-    conversions = [ALT_WARMUP] + [ALT_PAIR[k % 2] for k in range(ALT_COUNT)]
-    return [(vin, dac, VCMX + 2 * (vin - ALT_LEVELS[dac])) for vin, dac in conversions]
+    if sequence not in SEQUENCES:
+        raise TrimError(f"no conversion sequence {sequence!r}")
+    conversions = SEQUENCES[sequence]["warmup"] + SEQUENCES[sequence]["judged"]
+    return [(vin, dac, VCMX + 2 * (vin - SEQ_LEVELS[dac])) for vin, dac in conversions]
 
 
-def alternate_deck(code, vdd, header, netlist, output="alternate.txt"):
-    conversions = alternate_conversions()
+def kit_cells(netlist_text, names, library):
+    """Subcircuits of `names` from the kit's library that the netlist lacks."""
+    defined = {match.group(1).lower() for match in
+               re.finditer(r"^\s*\.subckt\s+(\S+)", netlist_text, re.IGNORECASE | re.MULTILINE)}
+    lines = logical_lines(library.read_text()) if library.is_file() else None
+    if lines is None:
+        raise TrimError(f"{library}: missing")
+    found = []
+    for name in names:
+        if name.lower() in defined:
+            continue
+        start, end = find_subckt(lines, name, library)
+        found += lines[start:end + 1]
+    return "\n".join(found) + "\n"
 
-    # each input and decision changes 1 ns before phi1 rises
-    def pwl(levels):
+
+def sequence_deck(sequence, code, vdd, header, netlist, output, kit=None):
+    """Deck of one sequence; kit is the file of kit cells that the driven environment needs."""
+    conversions = sequence_conversions(sequence)
+    env = ENVS[SEQUENCES[sequence]["env"]]
+    if env["read_ns"] is None and kit is None:
+        raise TrimError(f"the {sequence} sequence's environment needs the kit's cells")
+
+    # VIN changes 1 ns before phi1 rises, each decision at its environment's time
+    def pwl(levels, at):
         points = [f"0 {levels[0]:g}"]
         for k in range(1, len(levels)):
-            start = k * ALT_PERIOD / NS
-            points += [f"{start - 1:g}n {levels[k - 1]:g}", f"{start - 0.8:g}n {levels[k]:g}"]
+            start = k * SEQ_PERIOD / NS + at
+            points += [f"{start:g}n {levels[k - 1]:g}", f"{start + 0.2:g}n {levels[k]:g}"]
         return "PWL(" + " ".join(points) + ")"
 
-    vin = pwl([level for level, _, _ in conversions])
-    dac_p = pwl([vdd if dac == "p" else 0 for _, dac, _ in conversions])
-    dac_n = pwl([vdd if dac == "n" else 0 for _, dac, _ in conversions])
-    stop = len(conversions) * ALT_PERIOD / NS
+    vin = pwl([level for level, _, _ in conversions], -1.0)
+    dac_p = pwl([vdd if dac == "p" else 0 for _, dac, _ in conversions], env["decision_ns"])
+    dac_n = pwl([vdd if dac == "n" else 0 for _, dac, _ in conversions], env["decision_ns"])
+    stop = len(conversions) * SEQ_PERIOD / NS
     keep = [line for line in pins(vdd, code, f"PWL(0 0 5n 0 5.2n {vdd})").splitlines()
             if not re.match(r"[VR](vin|dac_p|dac_n)\b", line)]
-    return f"""* trim alternating residues, code {code}
+    saved = NEXT_CAP if env["read_ns"] is not None else f"{NEXT_CAP} v(nx) v(nxb)"
+    kit_line = f".include {kit}\n" if kit is not None else ""
+    return f"""* trim {sequence} sequence of residues, code {code}
 .include {header}
 .include {netlist}
-.include {STAGE}
-.param tper={ALT_PERIOD / NS:g}n tp2={ALT_PHASE2 / NS:g}n
+{kit_line}.include {STAGE}
+.param tper={SEQ_PERIOD / NS:g}n tp2={SEQ_PHASE2 / NS:g}n
 .include {SUPPLY}
-.include {ENV}
+.include {LIB / env["file"]}
 
 xdut {STAGE_PINS} elacas
 {chr(10).join(keep)}
 Vvin vin_s 0 {vin}
-Rvin vin_s vin 100
+Rvin vin_s vin {env["vin_ohm"]}
 Vdac_p dac_p_s 0 {dac_p}
 Rdac_p dac_p_s dac_p 100
 Vdac_n dac_n_s 0 {dac_n}
@@ -290,10 +347,10 @@ Vnpre vnpre 0 DC {VREFM}
 .control
 set wr_singlescale
 set wr_vecnames
-save {NEXT_CAP}
+save {saved}
 option klu reltol=1e-4
 tran 100p {stop:g}n 0 0.1n
-wrdata {output} {NEXT_CAP}
+wrdata {output} {saved}
 .endc
 .end
 """
@@ -422,13 +479,35 @@ def measure_step(path):
     return overshoot, settle, peak, measure.value_at(t, cap, edge), final
 
 
-def measure_alternate(path):
+def sequence_read_times(sequence, t, vectors):
+    """Reading time of each judged residue: fixed, or before the next stage's switch opens."""
+    env = ENVS[SEQUENCES[sequence]["env"]]
+    first = len(SEQUENCES[sequence]["warmup"])
+    periods = range(first, len(sequence_conversions(sequence)))
+    if env["read_ns"] is not None:
+        return [k * SEQ_PERIOD + env["read_ns"] * NS for k in periods]
+    times = []
+    for k in periods:
+        # the enables switch about 50 ns into the period and again 47.5 ns later
+        start = k * SEQ_PERIOD + 60 * NS
+        opens = min(measure.crossing_time(t, vectors["v(nx)"], "fall", after=start),
+                    measure.crossing_time(t, vectors["v(nxb)"], "rise", after=start))
+        if not k * SEQ_PERIOD + 90 * NS < opens < (k + 1) * SEQ_PERIOD:
+            raise MeasureError(f"the next stage's switch opens at {opens / NS:.3f} ns, outside period {k}'s phase-2 end")
+        times.append(opens - READ_BEFORE)
+    return times
+
+
+def measure_sequence(sequence, path):
     """Worst error after the mean of the judged residues, and that mean in V."""
-    t, vectors = measure.read_wrdata(path, [NEXT_CAP], min_rows=100)
-    conversions = alternate_conversions()[1:]
-    times = [(k + 1) * ALT_PERIOD + ALT_READ for k in range(len(conversions))]
-    ideal = [residue for _, _, residue in conversions]
-    return measure.residue_error(t, vectors[NEXT_CAP], times, ideal, ALT_RANGE)
+    env = ENVS[SEQUENCES[sequence]["env"]]
+    names = [NEXT_CAP] if env["read_ns"] is not None else [NEXT_CAP, "v(nx)", "v(nxb)"]
+    t, vectors = measure.read_wrdata(path, names, min_rows=100)
+    conversions = sequence_conversions(sequence)
+    first = len(SEQUENCES[sequence]["warmup"])
+    times = sequence_read_times(sequence, t, vectors)
+    ideal = [residue for _, _, residue in conversions[first:]]
+    return measure.residue_error(t, vectors[NEXT_CAP], times, ideal, SEQ_RANGE)
 
 
 def measure_boost(path, plates):
@@ -578,17 +657,32 @@ def step_runs(directory, names, vdd, header, netlist, notes, workers=1):
     return steps
 
 
-def alternate_runs(directory, codes, vdd, header, netlist, notes, workers=1):
-    """Alternating residues at each code, at most `workers` runs at once."""
-    def one(code):
-        name = f"alternate_c{code}"
-        path, _ = simulate(directory, name, alternate_deck(code, vdd, header, netlist, f"{name}.wr"), f"{name}.wr")
-        return measure_alternate(path)
+def sequence_runs(sequences, directory, codes, vdd, header, netlist, notes, workers=1):
+    """Each sequence of residues at each code, at most `workers` runs at once.
 
-    results = pooled({code: partial(one, code) for code in codes}, workers)
-    for code, (error, mean) in results.items():
-        notes.append(f"alternate_c{code}: worst error {error:.4f}% after the mean, mean {mean * 1e3:+.3f} mV")
-    return {code: error for code, (error, _) in results.items()}
+    Returns {sequence: {code: worst error}}, in the order of sequences and codes.
+    """
+    kit = None
+    if any(ENVS[SEQUENCES[sequence]["env"]]["read_ns"] is None for sequence in sequences):
+        kit = directory / "kit_cells.spice"
+        root = os.environ.get("PDK_ROOT")
+        if not root:
+            raise TrimError("PDK_ROOT is not set, and the driven environment needs the kit's cells")
+        kit.write_text(kit_cells(netlist.read_text(), DRIVEN_KIT, Path(root) / KIT_LIBRARY))
+
+    def one(sequence, code):
+        name = f"{sequence}_c{code}"
+        deck = sequence_deck(sequence, code, vdd, header, netlist, f"{name}.wr", kit)
+        path, _ = simulate(directory, name, deck, f"{name}.wr")
+        return measure_sequence(sequence, path)
+
+    calls = {(sequence, code): partial(one, sequence, code) for sequence in sequences for code in codes}
+    results = pooled(calls, workers)
+    errors = {sequence: {} for sequence in sequences}
+    for (sequence, code), (error, mean) in results.items():
+        notes.append(f"{sequence}_c{code}: worst error {error:.4f}% after the mean, mean {mean * 1e3:+.3f} mV")
+        errors[sequence][code] = error
+    return errors
 
 
 def production_search(directory, header, netlist, temp, vdd, notes, workers=1):
@@ -667,14 +761,15 @@ def main():
     figure("settle_ns", settle[worst] / NS)
     figure("settle_code", worst)
 
-    # residues alternating across the range at every judged code
-    if setting("SIGNOFF_CORNER") in ALT_CORNERS:
-        alternate = alternate_runs(directory, judged, vdd, header, netlist, notes, WORKERS)
-        for step_code, value in alternate.items():
-            figure(f"alternate_error_pct_c{step_code}", value)
-        worst = measure.worst_code(alternate)
-        figure("alternate_error_pct", alternate[worst])
-        figure("alternate_code", worst)
+    # sequences of residues over the range at every judged code
+    if setting("SIGNOFF_CORNER") in SEQ_CORNERS:
+        runs = sequence_runs(list(SEQUENCES), directory, judged, vdd, header, netlist, notes, SEQ_WORKERS)
+        for sequence, errors in runs.items():
+            for step_code, value in errors.items():
+                figure(f"{sequence}_error_pct_c{step_code}", value)
+            worst = measure.worst_code(errors)
+            figure(f"{sequence}_error_pct", errors[worst])
+            figure(f"{sequence}_code", worst)
 
     # boost voltage that clocking leaves on a switch
     plates = boost_plates(netlist)

@@ -214,84 +214,263 @@ def test_measure_step_without_warmup(tmp_path):
 
 
 # -----------------------------------------------------------------------------
-# Alternating residues
+# Sequences of residues
 # -----------------------------------------------------------------------------
 
-def write_alternate(path, errors, stop=None):
-    """The next stage's capacitor at each period's residue plus its error, held all period."""
-    conversions = trim.alternate_conversions()
-    stop = stop if stop is not None else len(conversions) * trim.ALT_PERIOD
+def write_sequence(path, sequence, errors, stop=None, fall_ns=97.5, rise_ns=97.6, levels=None):
+    """The next stage's capacitor at each period's residue plus its error, held all period.
+
+    The driven environment's record also holds nx, high from 50 ns into each
+    period to fall_ns, and nxb, low from 50 ns to rise_ns.
+    """
+    conversions = trim.sequence_conversions(sequence)
+    first = len(trim.SEQUENCES[sequence]["warmup"])
+    stop = stop if stop is not None else len(conversions) * trim.SEQ_PERIOD
     t = np.arange(0, stop / NS + 1e-9, 0.1) * NS
-    period = np.minimum((t / trim.ALT_PERIOD).astype(int), len(conversions) - 1)
-    levels = np.array([residue for _, _, residue in conversions])
-    offsets = np.array([0.0] + list(errors))
+    period = np.minimum((t / trim.SEQ_PERIOD).astype(int), len(conversions) - 1)
+    if levels is None:
+        levels = np.array([residue for _, _, residue in conversions])
+    offsets = np.array([0.0] * first + list(errors))
     cap = levels[period] + offsets[period]
-    rows = ["time v(nload)"] + [f"{a:.10e} {b:.10e}" for a, b in zip(t, cap)]
+    if trim.ENVS[trim.SEQUENCES[sequence]["env"]]["read_ns"] is None:
+        phase = (t / NS) % 100
+        nx = np.where((phase > 50) & (phase < fall_ns), 1.8, 0.0)
+        nxb = np.where((phase > 50) & (phase < rise_ns), 0.0, 1.8)
+        rows = ["time v(nload) v(nx) v(nxb)"] + [f"{a:.10e} {b:.10e} {c:.10e} {d:.10e}"
+                                                  for a, b, c, d in zip(t, cap, nx, nxb)]
+    else:
+        rows = ["time v(nload)"] + [f"{a:.10e} {b:.10e}" for a, b in zip(t, cap)]
     path.write_text("\n".join(rows) + "\n")
 
 
 def test_alternate_conversions():
-    conversions = trim.alternate_conversions()
-    assert len(conversions) == trim.ALT_COUNT + 1
+    conversions = trim.sequence_conversions("alternate")
+    assert len(conversions) == 17
     assert conversions[0] == (0.90, "m", pytest.approx(0.90))
     assert [round(residue, 6) for _, _, residue in conversions[1:5]] == [1.30, 0.50, 1.30, 0.50]
     assert [dac for _, dac, _ in conversions[1:5]] == ["p", "n", "p", "n"]
 
 
+def test_spread_conversions():
+    conversions = trim.sequence_conversions("spread")
+    assert len(conversions) == 16
+    residues = [round(residue, 6) for _, _, residue in conversions]
+    assert residues[:4] == [1.30, 0.50, 0.80, 1.00]
+    assert residues[4:] == [0.50, 0.80, 0.50, 0.80, 1.10, 1.20, 0.70, 1.00, 1.30, 0.70, 1.00, 1.20]
+    # every judged residue inside the range, and its ends both reached
+    assert min(residues[4:]) == 0.50 and max(residues[4:]) == 1.30
+
+
+def test_sequence_unknown():
+    with pytest.raises(TrimError):
+        trim.sequence_conversions("nokit")
+
+
 def test_alternate_deck_sequence():
-    deck = trim.alternate_deck(5, 1.8, Path("/run/header.spice"), Path("/run/cells.spice"), "alternate_c5.wr")
+    deck = trim.sequence_deck("alternate", 5, 1.8, Path("/run/header.spice"), Path("/run/cells.spice"),
+                              "alternate_c5.wr")
     vin = next(line for line in deck.splitlines() if line.startswith("Vvin "))
     dac_p = next(line for line in deck.splitlines() if line.startswith("Vdac_p "))
     assert "99n 0.9 99.2n 1.3 199n 1.3 199.2n 0.5 299n 0.5 299.2n 1.3" in vin
     assert "99n 0 99.2n 1.8 199n 1.8 199.2n 0 299n 0 299.2n 1.8" in dac_p
     assert "Rvin vin_s vin 100" in deck
     assert "Vtrim0 trim0_s 0 DC 1.8" in deck and "Vtrim1 trim1_s 0 DC 0" in deck
-    assert f"tran 100p {(trim.ALT_COUNT + 1) * 100:g}n" in deck
+    assert "tran 100p 1700n" in deck
     assert "wrdata alternate_c5.wr v(nload)" in deck
     assert len([line for line in deck.splitlines() if line.startswith("Vvin")]) == 1
 
 
+def test_spread_deck_sequence():
+    deck = trim.sequence_deck("spread", 3, 1.8, Path("/run/header.spice"), Path("/run/cells.spice"),
+                              "spread_c3.wr", Path("/run/kit_cells.spice"))
+    lines = deck.splitlines()
+    vin = next(line for line in lines if line.startswith("Vvin "))
+    dac_n = next(line for line in lines if line.startswith("Vdac_n "))
+    assert vin.startswith("Vvin vin_s 0 PWL(0 1.3 99n 1.3 99.2n 0.5 199n 0.5 199.2n 0.85")
+    assert "399n 1.15 399.2n 0.5 499n 0.5 499.2n 0.65 599n 0.65 599.2n 0.7" in vin
+    # decisions 20 ns into phase 1, VIN through 50 ohm, the driven environment
+    assert "0 0 120n 0 120.2n 1.8 220n 1.8 220.2n 0" in dac_n
+    assert "Rvin vin_s vin 50" in deck
+    assert lines.index(".include /run/cells.spice") < lines.index(".include /run/kit_cells.spice")
+    assert any(line.endswith("stage_env_driven.sp") for line in lines if line.startswith(".include"))
+    assert "tran 100p 1600n" in deck
+    assert "wrdata spread_c3.wr v(nload) v(nx) v(nxb)" in deck
+
+
+def test_spread_deck_needs_kit():
+    with pytest.raises(TrimError):
+        trim.sequence_deck("spread", 3, 1.8, Path("/run/header.spice"), Path("/run/cells.spice"), "spread_c3.wr")
+
+
+def test_kit_cells(tmp_path):
+    library = tmp_path / "lib.spice"
+    library.write_text(".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\nX0 X a VGND VNB n w=1 l=1\n.ends\n"
+                       ".subckt sky130_fd_sc_hd__buf_8 A VGND VNB VPB VPWR X\nX0 X a VGND VNB n w=8 l=1\n.ends\n")
+    netlist = ".subckt sky130_fd_sc_hd__buf_8 A VGND VNB VPB VPWR X\n.ends\n"
+    text = trim.kit_cells(netlist, ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_8"], library)
+    # only the cell that the netlist lacks, whole
+    assert text.count(".subckt") == 1 and "buf_2" in text and text.strip().endswith(".ends")
+    with pytest.raises(TrimError):
+        trim.kit_cells(netlist, ["sky130_fd_sc_hd__inv_4"], library)
+    with pytest.raises(TrimError):
+        trim.kit_cells(netlist, ["sky130_fd_sc_hd__buf_2"], tmp_path / "none.spice")
+
+
 def test_measure_alternate_known(tmp_path):
     # 1.30 V residues read 0.8 mV high and 0.50 V ones 0.4 mV low around a +2 mV mean
-    errors = [2.8e-3 if k % 2 == 0 else 1.2e-3 for k in range(trim.ALT_COUNT)]
-    write_alternate(tmp_path / "alt.txt", errors)
-    error, mean = trim.measure_alternate(tmp_path / "alt.txt")
+    errors = [2.8e-3 if k % 2 == 0 else 1.2e-3 for k in range(16)]
+    write_sequence(tmp_path / "alt.txt", "alternate", errors)
+    error, mean = trim.measure_sequence("alternate", tmp_path / "alt.txt")
     assert mean == pytest.approx(2.0e-3, abs=1e-7)
     assert error == pytest.approx(0.8e-3 / 0.8 * 100, rel=1e-3)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_measure_spread_gain(tmp_path, sign):
+    # a gain error of 0.2% on every residue's distance from VCMX, either sign:
+    # the residues' mean is 0.9 V, so the mean error is 0.2 mV of that sign,
+    # and the worst is the 0.50 V residue, 0.8 mV from the mean, either way
+    conversions = trim.sequence_conversions("spread")[4:]
+    errors = [sign * 2e-3 * (residue - 0.8) for _, _, residue in conversions]
+    write_sequence(tmp_path / "spread.txt", "spread", errors)
+    error, mean = trim.measure_sequence("spread", tmp_path / "spread.txt")
+    expected = max(abs(e - np.mean(errors)) for e in errors)
+    assert mean == pytest.approx(np.mean(errors), abs=1e-7)
+    assert sign * mean == pytest.approx(0.2e-3, abs=1e-7)
+    assert error == pytest.approx(expected / 0.8 * 100, rel=1e-3)
+    assert error == pytest.approx(0.0995, abs=0.002)
+
+
+def test_measure_spread_skips_warmup(tmp_path):
+    # a warm-up residue 50 mV off is not judged
+    levels = np.array([residue for _, _, residue in trim.sequence_conversions("spread")])
+    levels[3] += 0.05
+    write_sequence(tmp_path / "spread.txt", "spread", [0.0] * 12, levels=levels)
+    error, mean = trim.measure_sequence("spread", tmp_path / "spread.txt")
+    assert error == pytest.approx(0.0, abs=1e-6)
+    assert mean == pytest.approx(0.0, abs=1e-7)
+
+
+@pytest.mark.parametrize("fall_ns, rise_ns", [(96.0, 97.0), (97.0, 96.0)])
+def test_spread_reads_before_the_switch_opens(tmp_path, fall_ns, rise_ns):
+    # the first enable to switch, nx falling or nxb rising, opens the switch at 96.0 ns,
+    # so each residue is read at 95.9 ns, not at phi2's 97.2 ns
+    write_sequence(tmp_path / "spread.txt", "spread", [0.0] * 12, fall_ns=fall_ns, rise_ns=rise_ns)
+    t, vectors = trim.measure.read_wrdata(tmp_path / "spread.txt", ["v(nload)", "v(nx)", "v(nxb)"])
+    times = trim.sequence_read_times("spread", t, vectors)
+    assert len(times) == 12
+    assert times[0] == pytest.approx(400 * NS + 95.9 * NS, abs=0.06 * NS)
+    assert times[-1] == pytest.approx(1500 * NS + 95.9 * NS, abs=0.06 * NS)
+
+
+def test_spread_reading_follows_the_switch(tmp_path):
+    # a residue that moves 1 mV from 96.05 ns on is read at its old level when the switch opens near 95.95 ns
+    conversions = trim.sequence_conversions("spread")
+    t = np.arange(0, 1600.05, 0.1) * NS
+    period = np.minimum((t / trim.SEQ_PERIOD).astype(int), len(conversions) - 1)
+    levels = np.array([residue for _, _, residue in conversions])
+    late = ((t / NS) % 100 > 96.05) & (period == 4)
+    cap = levels[period] + np.where(late, 1e-3, 0.0)
+    phase = (t / NS) % 100
+    nx = np.where((phase > 50) & (phase < 95.95), 1.8, 0.0)
+    nxb = np.where((phase > 50) & (phase < 96.25), 0.0, 1.8)
+    rows = ["time v(nload) v(nx) v(nxb)"] + [f"{a:.10e} {b:.10e} {c:.10e} {d:.10e}" for a, b, c, d in zip(t, cap, nx, nxb)]
+    (tmp_path / "spread.txt").write_text("\n".join(rows) + "\n")
+    error, _ = trim.measure_sequence("spread", tmp_path / "spread.txt")
+    assert error == pytest.approx(0.0, abs=1e-6)
+
+
+def test_spread_without_nx_fall_fails(tmp_path):
+    # nx that never falls inside phase 2's end fails rather than reading elsewhere
+    write_sequence(tmp_path / "spread.txt", "spread", [0.0] * 12, fall_ns=80.0)
+    with pytest.raises(MeasureError):
+        trim.measure_sequence("spread", tmp_path / "spread.txt")
+
+
+def test_spread_without_nx_column_fails(tmp_path):
+    write_sequence(tmp_path / "alt.txt", "alternate", [0.0] * 16)
+    with pytest.raises(MeasureError):
+        trim.measure_sequence("spread", tmp_path / "alt.txt")
+
+
 def test_measure_alternate_one_residue_off(tmp_path):
     # the last residue alone reads 4 mV high; the worst is its distance from the mean of all
-    errors = [0.0] * trim.ALT_COUNT
+    errors = [0.0] * 16
     errors[-1] = 4e-3
-    write_alternate(tmp_path / "alt.txt", errors)
-    error, _ = trim.measure_alternate(tmp_path / "alt.txt")
-    assert error == pytest.approx((4e-3 - 4e-3 / trim.ALT_COUNT) / 0.8 * 100, rel=1e-3)
+    write_sequence(tmp_path / "alt.txt", "alternate", errors)
+    error, _ = trim.measure_sequence("alternate", tmp_path / "alt.txt")
+    assert error == pytest.approx((4e-3 - 4e-3 / 16) / 0.8 * 100, rel=1e-3)
 
 
-def test_measure_alternate_short_record(tmp_path):
-    write_alternate(tmp_path / "alt.txt", [0.0] * trim.ALT_COUNT, stop=(trim.ALT_COUNT - 1) * trim.ALT_PERIOD)
+@pytest.mark.parametrize("sequence", ["alternate", "spread"])
+def test_measure_sequence_short_record(tmp_path, sequence):
+    count = len(trim.sequence_conversions(sequence))
+    judged = len(trim.SEQUENCES[sequence]["judged"])
+    write_sequence(tmp_path / "seq.txt", sequence, [0.0] * judged, stop=(count - 1) * trim.SEQ_PERIOD)
     with pytest.raises(MeasureError):
-        trim.measure_alternate(tmp_path / "alt.txt")
+        trim.measure_sequence(sequence, tmp_path / "seq.txt")
 
 
-def test_measure_alternate_garbled(tmp_path):
-    (tmp_path / "alt.txt").write_text("time v(nload)\n0 0.8\n1e-9 abc\n")
+@pytest.mark.parametrize("sequence", ["alternate", "spread"])
+def test_measure_sequence_garbled(tmp_path, sequence):
+    (tmp_path / "seq.txt").write_text("time v(nload)\n0 0.8\n1e-9 abc\n")
     with pytest.raises(MeasureError):
-        trim.measure_alternate(tmp_path / "alt.txt")
+        trim.measure_sequence(sequence, tmp_path / "seq.txt")
 
 
-def test_alternate_runs_worst_and_order(monkeypatch, tmp_path):
+def test_measure_sequence_missing(tmp_path):
+    with pytest.raises(MeasureError):
+        trim.measure_sequence("spread", tmp_path / "none.txt")
+
+
+def test_sequence_runs_worst_and_order(monkeypatch, tmp_path):
     results = {2: 0.061, 4: 0.083, 3: 0.072}
     monkeypatch.setattr(trim, "simulate", lambda directory, name, deck, output: (Path(name), ""))
-    monkeypatch.setattr(trim, "measure_alternate", lambda path: (results[int(str(path).split("_c")[1])], 1e-3))
+    monkeypatch.setattr(trim, "measure_sequence",
+                        lambda sequence, path: (results[int(str(path).split("_c")[1])], 1e-3))
     notes = []
-    found = trim.alternate_runs(tmp_path, [2, 4, 3], 1.8, Path("h"), Path("n"), notes, workers=2)
-    assert found == results
-    assert list(found) == [2, 4, 3]
-    assert len(notes) == 3
+    found = trim.sequence_runs(["alternate"], tmp_path, [2, 4, 3], 1.8, Path("h"), Path("n"), notes, workers=2)
+    assert found == {"alternate": results}
+    assert list(found["alternate"]) == [2, 4, 3]
+    assert len(notes) == 3 and notes[0].startswith("alternate_c2:")
     with pytest.raises(TrimError):
-        trim.alternate_runs(tmp_path, [2], 1.8, Path("h"), Path("n"), notes, workers=0)
+        trim.sequence_runs(["alternate"], tmp_path, [2], 1.8, Path("h"), Path("n"), notes, workers=0)
+
+
+def test_sequence_runs_keep_sequences_apart(monkeypatch, tmp_path):
+    # two sequences in one pool, each with its own errors, in the order asked
+    errors = {("alternate", 3): 0.05, ("alternate", 5): 0.07, ("spread", 3): 0.09, ("spread", 5): 0.04}
+    monkeypatch.setattr(trim, "simulate", lambda directory, name, deck, output: (Path(name), ""))
+    monkeypatch.setattr(trim, "sequence_deck", lambda *args, **kwargs: "")
+    monkeypatch.setattr(trim, "measure_sequence",
+                        lambda sequence, path: (errors[(sequence, int(str(path).split("_c")[1]))], 0.0))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setattr(trim, "kit_cells", lambda *args: "")
+    (tmp_path / "n").write_text("")
+    found = trim.sequence_runs(["spread", "alternate"], tmp_path, [5, 3], 1.8, Path("h"), tmp_path / "n", [], workers=4)
+    assert list(found) == ["spread", "alternate"]
+    assert found["spread"] == {5: 0.04, 3: 0.09} and found["alternate"] == {5: 0.07, 3: 0.05}
+
+
+def test_sequence_runs_driven_kit(monkeypatch, tmp_path):
+    # the driven environment's run writes the kit cells that the netlist lacks, and fails without a kit
+    library = tmp_path / "pdk" / trim.KIT_LIBRARY
+    library.parent.mkdir(parents=True)
+    library.write_text("".join(f".subckt {name} A VGND VNB VPB VPWR X\n.ends\n" for name in trim.DRIVEN_KIT))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sky130_fd_sc_hd__inv_4 A VGND VNB VPB VPWR Y\n.ends\n")
+    decks = []
+    monkeypatch.setattr(trim, "simulate", lambda directory, name, deck, output: (decks.append(deck), (Path(name), ""))[1])
+    monkeypatch.setattr(trim, "measure_sequence", lambda sequence, path: (0.05, 0.0))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    found = trim.sequence_runs(["spread"], tmp_path, [4], 1.8, Path("h"), netlist, [])
+    assert found == {"spread": {4: 0.05}}
+    kit = (tmp_path / "kit_cells.spice").read_text()
+    assert "buf_2" in kit and "buf_8" in kit and "inv_4" not in kit
+    assert f".include {tmp_path / 'kit_cells.spice'}" in decks[0]
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(TrimError):
+        trim.sequence_runs(["spread"], tmp_path, [4], 1.8, Path("h"), netlist, [])
 
 
 def test_step_deck_record_name():

@@ -93,6 +93,7 @@ and ff_hot, passes in signoff/elacas_core.toml.
 | dc_gain_mismatch_ss_cold | at least 84 | dB |  | 99.662 | ss_cold sample 24 | met on the schematic |
 | dc_gain_top | at least 84 | dB | 104.1 | 95.854 | ff_hot | met on the schematic |
 | function_alternating | at most 0.1 | % | 0.07254 | 0.072539 | tt | met on the schematic |
+| function_spread | at most 0.1 | % | 0.09472 | 0.09472 | tt | met on the schematic |
 | output_offset | at least -25, at most 25 | mV | -0.681 | -11.134 | ff_hot | met on the schematic |
 | ctrl_levels | at most 0 |  | 0 | 0 | tt | met on the schematic |
 
@@ -104,15 +105,15 @@ record of the same run.
 
 ![Headline step at tt](doc/step_tt.png)
 
-The residue rows (function, function_typical, function_alternating and
-powerup) judge each residue after the mean error of their conversions is
-removed, as the later stages and the digital correction of a pipeline remove a
-common offset. That mean is the stage's output offset, and the own row
-output_offset holds it between -25 and +25 mV, a quarter of the
+The residue rows (function, function_typical, function_alternating,
+function_spread and powerup) judge each residue after the mean error of their
+conversions is removed, as the later stages and the digital correction of a
+pipeline remove a common offset. That mean is the stage's output offset, and
+the own row output_offset holds it between -25 and +25 mV, a quarter of the
 sub-converter's 0.1 V redundancy. An NMOS dummy on x, switched on as S_fb
 opens, takes back the charge that S_fb leaves there, and an off PMOS on x
-returns the current that the n+ junctions on x leak at 125 C, which drifted the
-output by 1.1 mV/us (design failures, item 23). The residue bench reads
+returns the current that the n+ junctions on x leak at 125 C, which drifted
+the output by 1.1 mV/us (design failures, item 23). The residue bench reads
 -0.7 mV at tt and -11.1 to +4.8 mV over the five corners in the sign-off run
 of the table above, against +31.7 to +61.0 mV on the cells of an earlier
 revision with the dummy removed (`signoff sim` of the residue bench at each
@@ -130,6 +131,23 @@ sequence at every code that the production procedure picks, and the own row
 function_alternating holds it within the function_typical limit at tt. In the
 sign-off run of the table above it reads 0.044, 0.059 and 0.073% at codes 3, 4
 and 5.
+
+The trim bench also runs twelve residues spread from 0.5 to 1.3 V in a
+scrambled order, after four warm-up conversions, at every code that the
+procedure picks at tt. That run drives the clocks from kit buffers (buf_2) and
+the next stage's switch from buf_8 and inv_4. It holds the references behind
+10 ohm from their 50 pF, feeds VIN through 50 ohm, and reads each residue 0.1
+ns before the next stage's switch starts to open. The own row function_spread
+holds it within the function_typical limit. In the sign-off run of the table
+above it reads 0.063, 0.079 and 0.095% at codes 3, 4 and 5, 0.005% under the
+limit at code 5. Most of that error comes from the reset. As phase 1 starts,
+the next input's step onto Cs and the last residue on vout reach x, and the
+slow path has not brought v1 and v2 back when S_fb opens. So x is sampled off
+by an amount that follows the input. In bounds with ideal elements, a phase 1
+of 247.5 ns read 0.030 and 0.052% at codes 3 and 5, and moved the settled gain
+error of the gainerr conversions at tt from -0.071% to -0.005%. A switch that
+ties x to VCMX for the first 5 ns of phase 1 read 0.027 and 0.048% (design
+failures, item 25).
 
 The noise figure is an estimate from .noise of the two static phases, 1 kHz to
 100 GHz, plus kT/C, not a periodic noise analysis. The reset stores the
