@@ -55,7 +55,7 @@ Rtrim0 trim0_src trim0 100
 * 50 fF stands for a switch gate and its wiring on every output.
 
 Xctrl phi1 phi1e phi2 dac_p dac_n rst_n trim0 trim1 trim2
-+     s_in s_in_b s_fb s_fb_b s_rp s_rp_b s_rm s_rm_b s_rn s_rn_b s_x s_x_b
++     s_in s_in_b s_fb s_fb_b s_rp s_rp_b s_rm s_rm_b s_rn s_rn_b
 +     tr0 tr1 tr2 tr0_b tr1_b tr2_b vdd vss elacas_ctrl
 
 Cs_in   s_in   0 50f
@@ -68,8 +68,6 @@ Cs_rm   s_rm   0 50f
 Cs_rm_b s_rm_b 0 50f
 Cs_rn   s_rn   0 50f
 Cs_rn_b s_rn_b 0 50f
-Cs_x    s_x    0 50f
-Cs_x_b  s_x_b  0 50f
 Ctr0    tr0    0 50f
 Ctr1    tr1    0 50f
 Ctr2    tr2    0 50f

@@ -100,7 +100,7 @@ echo "sampled xdut.xsin xdut.xsfb rin" >> noise_setup.txt
 * so the script places each one by the nets that the expanded listing gives.
 echo "core xdut.xamp.xcore" >> noise_setup.txt
 echo "bias xdut.xamp.xbias" >> noise_setup.txt
-echo "switches xdut.xsin xdut.xsrp xdut.xsrm xdut.xsrn xdut.xsfb xdut.xsx xdut.xmdummy xdut.xmleak xdut.xamp.xmcon xdut.xamp.xmcop xdut.xamp.xmcvn xdut.xamp.xmcvp xnext xnref" >> noise_setup.txt
+echo "switches xdut.xsin xdut.xsrp xdut.xsrm xdut.xsrn xdut.xsfb xdut.xmdummy xdut.xmleak xdut.xamp.xmcon xdut.xamp.xmcop xdut.xamp.xmcvn xdut.xamp.xmcvp xnext xnref" >> noise_setup.txt
 echo "logic xdut.xctrl" >> noise_setup.txt
 echo "sources rin rcmx rrefp rrefm rrefn rphi1 rphi1e rphi2 rnx rnxb rnr rnrb" >> noise_setup.txt
 listing e > noise_devices.txt

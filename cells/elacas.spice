@@ -10,7 +10,7 @@
 
 * control
 xctrl phi1 phi1e phi2 dac_p dac_n rst_n trim0 trim1 trim2
-+     s_in s_in_b s_fb s_fb_b s_rp s_rp_b s_rm s_rm_b s_rn s_rn_b s_x s_x_b
++     s_in s_in_b s_fb s_fb_b s_rp s_rp_b s_rm s_rm_b s_rn s_rn_b
 +     tr0 tr1 tr2 tr0_b tr1_b tr2_b vdd vss elacas_ctrl
 
 * amplifier
@@ -22,18 +22,6 @@ xsrp  vrefp cb s_rp s_rp_b vdd vss elacas_switch
 xsrm  vrefm cb s_rm s_rm_b vdd vss elacas_switch
 xsrn  vrefn cb s_rn s_rn_b vdd vss elacas_tg
 xsfb  vout  x  s_fb s_fb_b vdd vss elacas_switch
-
-* x hold
-* As phase 1 starts, Cs's bottom plate steps from the last reference to the
-* next input and S_fb joins vout at the last residue to x. Through the
-* amplifier alone that charge drove x 10 to 17 mV off for 5 to 10 ns and
-* pushed v1 and v2 from their reset levels, and the slow path had not brought
-* them back when S_fb opened, so x was sampled off by an amount that followed
-* the input (a gain error of -0.07% at tt). S_x ties x to VCMX for the first
-* 4 to 6 ns of phase 1 (elacas_ctrl's delay line), so that the reference
-* takes that charge. VCMX sits on side a, where the switch's boost
-* devices load it, and not x.
-xsx   vcmx  x  s_x  s_x_b  vdd vss elacas_switch
 
 * S_fb dummy and the summing node's leakage
 * Drain and source both sit on x, and the gate turns on as S_fb opens, so its

@@ -9,7 +9,7 @@ xcore x vcmx v1 v2 vout vb vb3 vbc vbn tr0 tr1 tr2 tr0_b tr1_b tr2_b vdd vss ela
 
 * stage loads
 XC1 v1 vss sky130_fd_pr__cap_mim_m3_1 W=2  L=2  MF=1 $ 10 fF, the gates carry C1
-XC2 v2 vss sky130_fd_pr__cap_mim_m3_1 W=26.45 L=26.45 MF=1 $ 1.42 pF, centres the 60 ns residual's zero crossing in the codes from ss to ff
+XC2 v2 vss sky130_fd_pr__cap_mim_m3_1 W=25.4 L=25.4 MF=1 $ 1.31 pF, centres the 60 ns residual's zero crossing in the codes from ss to ff
 
 * carry of v2 into the next conversion
 * v2 ends each phase 2 about 81 mV lower for every volt of residue above VCMX,

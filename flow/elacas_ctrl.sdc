@@ -50,11 +50,11 @@ set_input_delay -clock phi1 -clock_fall -min $gap -add_delay $decision
 # Enables
 # -----------------------------------------------------------------------------
 # The sampling enables must settle before phi2 rises (50 ns), so that S_in and
-# S_fb open before a reference switch closes, and the x hold with them. The reference enables must
+# S_fb open before a reference switch closes. The reference enables must
 # settle one gap after phi2 rises (52.5 ns). phi2's fall, launched with its
 # rise, gets the same 2.5 ns, which is the gap before phi1 rises.
 
-set sampling  [get_ports {s_in s_in_b s_fb s_fb_b s_x s_x_b}]
+set sampling  [get_ports {s_in s_in_b s_fb s_fb_b}]
 set reference [get_ports {s_rp s_rp_b s_rm s_rm_b s_rn s_rn_b}]
 
 set_output_delay -clock phi1 -max [expr {$period - $phi1_fall - $gap}]     $sampling
@@ -64,12 +64,6 @@ set_output_delay -clock phi1 -min 0.0 [concat $sampling $reference]
 # phi2 moves only while phi1 and phi1e are low, when both sampling enables are
 # held off whatever phi2 does.
 set_false_path -from [get_ports phi2] -to $sampling
-
-# The delay line's delay is the x hold's window, not a path to meet: the hold
-# ends when phi1 has passed it, and the ctrl bench measures that window on
-# transistors at every corner. Its path from phi1's fall is masked by phi1
-# itself at the hold's gate.
-set_false_path -through [get_pins {*delay_x.stage13/X}]
 
 # -----------------------------------------------------------------------------
 # Trim

@@ -25,15 +25,3 @@ if { [llength $drivers] != [llength [all_outputs]] } {
   error "[llength $drivers] output drivers for [llength [all_outputs]] outputs"
 }
 set_dont_touch $drivers
-
-# -----------------------------------------------------------------------------
-# Delay line of the x hold
-# -----------------------------------------------------------------------------
-# Its fourteen dlygate4sd3_1 set the hold's window, which the ctrl bench measures
-# with these cells, so the flow may neither resize nor remove them.
-
-set delay_line [get_cells {*delay_x.stage*}]
-if { [llength $delay_line] != 14 } {
-  error "[llength $delay_line] cells in the delay line of the x hold, not 14"
-}
-set_dont_touch $delay_line

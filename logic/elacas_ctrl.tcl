@@ -9,7 +9,7 @@ set out     build/logic
 
 # read
 read_liberty -lib $liberty
-read_slang --blackboxed-module elacas_ctrl_drive --blackboxed-module elacas_ctrl_delay rtl/elacas_ctrl.sv
+read_slang --blackboxed-module elacas_ctrl_drive rtl/elacas_ctrl.sv
 hierarchy -check -top elacas_ctrl
 
 # map
@@ -18,8 +18,8 @@ dfflibmap -liberty $liberty
 abc -liberty $liberty -dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe_* -dont_use sky130_fd_sc_hd__*_1
 opt_clean -purge
 
-# output drivers and the delay line of the x hold
-read_verilog logic/elacas_ctrl_drive.v logic/elacas_ctrl_delay.v
+# output drivers
+read_verilog logic/elacas_ctrl_drive.v
 hierarchy -check -top elacas_ctrl
 flatten
 opt_clean -purge

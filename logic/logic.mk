@@ -3,7 +3,7 @@
 # =============================================================================
 
 LOGIC_DIR     := build/logic
-LOGIC_SOURCES := rtl/elacas_ctrl.sv logic/elacas_ctrl.tcl logic/elacas_ctrl_drive.v logic/elacas_ctrl_delay.v
+LOGIC_SOURCES := rtl/elacas_ctrl.sv logic/elacas_ctrl.tcl logic/elacas_ctrl_drive.v
 
 .PHONY: logic logic-test
 

@@ -56,7 +56,7 @@ module elacas_model #(
     parameter real STEP  = 0.01
 ) (
     input  real        vin, vcmx, vrefp, vrefm, vrefn,
-    input  logic       s_in, s_fb, s_rp, s_rm, s_rn, s_x,
+    input  logic       s_in, s_fb, s_rp, s_rm, s_rn,
     input  logic [2:0] tr,
     output real        vout
 );
@@ -165,19 +165,14 @@ module elacas_model #(
     // Switched network
     // -------------------------------------------------------------------------
     // Node voltages from the charges and the switches. A closed S_fb joins x
-    // and vout into one node with their summed charge, a closed S_x sets x,
-    // and a closed bottom switch sets cb. With every switch open the three
-    // charges hold.
+    // and vout into one node with their summed charge, and a closed bottom
+    // switch sets cb. With every switch open the three charges hold.
 
     // x and vout from the charge equations on x and on vout, with the
-    // bottom plate's share folded into cx_total and q_total. A closed S_x
-    // holds x on VCMX, and the charge that this takes comes from VCMX.
+    // bottom plate's share folded into cx_total and q_total
     task automatic node_levels(input real cx_total, input real q_total);
         real a22, det;
-        if (s_x === 1'b1) begin
-            x    = vcmx;
-            vout = (s_fb === 1'b1) ? x : (qo + CF * x) / (CF + load());
-        end else if (s_fb === 1'b1) begin
+        if (s_fb === 1'b1) begin
             x    = (q_total + qo) / (cx_total - CF + load());
             vout = x;
         end else begin

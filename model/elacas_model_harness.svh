@@ -16,7 +16,6 @@ logic [2:0] trim;
 
 wire        s_in, s_in_b, s_fb, s_fb_b;
 wire        s_rp, s_rp_b, s_rm, s_rm_b, s_rn, s_rn_b;
-wire        s_x, s_x_b;
 wire  [2:0] tr, tr_b;
 
 real        vin;

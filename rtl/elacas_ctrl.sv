@@ -22,8 +22,6 @@ module elacas_ctrl (
     output logic       s_rm_b,
     output logic       s_rn,
     output logic       s_rn_b,
-    output logic       s_x,
-    output logic       s_x_b,
     output logic [2:0] tr,
     output logic [2:0] tr_b
 );
@@ -50,22 +48,13 @@ module elacas_ctrl (
     // outside leave every switch open.
 
     logic sample_on, reset_on, refer_on;
-    logic in_on, fb_on, rp_on, rm_on, rn_on, x_on;
-    logic phi1_late;
+    logic in_on, fb_on, rp_on, rm_on, rn_on;
 
     assign sample_on = ~phi2;
     assign refer_on  = phi2 & ~phi1 & ~phi1e;
 
     assign in_on = phi1  & sample_on;
     assign fb_on = phi1e & sample_on;
-
-    // S_x holds x on VCMX from phi1's rise until phi1 has passed the delay
-    // line, 4 to 6 ns, so that the reference and not the amplifier
-    // takes the charge of the next input's step onto Cs and of the last
-    // residue on vout. The unity-gain reset then settles what is left, which
-    // is the same in every conversion.
-    elacas_ctrl_delay delay_x (.a(phi1), .y(phi1_late));
-    assign x_on = fb_on & phi1 & ~phi1_late;
 
     // both bits high is illegal and falls back to the mid reference
     assign rp_on = refer_on &  up & ~down;
@@ -81,7 +70,6 @@ module elacas_ctrl (
     elacas_ctrl_drive drive_rp (.a(rp_on), .y(s_rp), .y_b(s_rp_b));
     elacas_ctrl_drive drive_rm (.a(rm_on), .y(s_rm), .y_b(s_rm_b));
     elacas_ctrl_drive drive_rn (.a(rn_on), .y(s_rn), .y_b(s_rn_b));
-    elacas_ctrl_drive drive_x  (.a(x_on),  .y(s_x),  .y_b(s_x_b));
 
     for (genvar i = 0; i < 3; i++) begin : trim_drive
         elacas_ctrl_drive drive_tr (.a(trim[i]), .y(tr[i]), .y_b(tr_b[i]));
@@ -103,22 +91,5 @@ module elacas_ctrl_drive (
 
     assign y   = a;
     assign y_b = ~a;
-
-endmodule
-
-// =============================================================================
-// elacas_ctrl_delay  delay line of the x hold
-// =============================================================================
-// Synthesis takes this module as a black box and puts in the chain of kit
-// delay cells of logic/elacas_ctrl_delay.v, fourteen dlygate4sd3_1. On
-// transistors the hold lasts about 4 to 6 ns over the corners (ctrl bench).
-// This model gives 5 ns.
-
-module elacas_ctrl_delay (
-    input  logic a,
-    output logic y
-);
-
-    assign #5 y = a;
 
 endmodule

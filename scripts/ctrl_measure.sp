@@ -14,7 +14,7 @@ set suffix = _b
 * ------------------------------------------------------------------------------
 
 save phi1 phi1e phi2 dac_p dac_n trim0 trim1 trim2
-save s_in s_in_b s_fb s_fb_b s_rp s_rp_b s_rm s_rm_b s_rn s_rn_b s_x s_x_b
+save s_in s_in_b s_fb s_fb_b s_rp s_rp_b s_rm s_rm_b s_rn s_rn_b
 save tr0 tr1 tr2 tr0_b tr1_b tr2_b
 let stop = ctrl_periods * 100e-9
 tran 50p $&stop
@@ -27,8 +27,6 @@ let errors = 0
 let checks = 0
 let worst  = 0
 let skew   = 0
-let x_least = 1
-let x_most  = 0
 
 let k = 0
 while k lt ctrl_periods
@@ -93,54 +91,6 @@ while k lt ctrl_periods
         let checks = checks + 1
         let want = not want
       end
-    end
-  end
-
-  * --------------------------------------------------------------------------
-  * x hold
-  * --------------------------------------------------------------------------
-  * S_x must be on 2.5 ns after phi1 rises and off from 15 ns, and its window,
-  * from phi1's rise to the fall of s_x and the rise of s_x_b at half the
-  * supply, is kept as a figure. Phase 1 of the first period starts mid-edge
-  * and is left out.
-
-  if k gt 0
-    foreach offset 2.5e-9 15e-9
-      let t = start + $offset
-      let want = $offset lt 10e-9
-      foreach pin s_x s_x_b
-        let level = -100
-        meas tran level find v($pin) at=$&t > /dev/null
-        if level lt -50
-          let missed = missed + 1
-        end
-        if (want and level lt high) or (not want and level gt low)
-          let errors = errors + 1
-          echo "ctrl: $pin wrong at $&t s, $&level V"
-        end
-        let checks = checks + 1
-        let want = not want
-      end
-    end
-    let from = start - 1e-9
-    let width = -1
-    let width_b = -1
-    meas tran width trig v(phi1) val=$&half rise=1 td=$&from targ v(s_x) val=$&half fall=1 td=$&from > /dev/null
-    meas tran width_b trig v(phi1) val=$&half rise=1 td=$&from targ v(s_x_b) val=$&half rise=1 td=$&from > /dev/null
-    if width lt 0 or width_b lt 0 or width gt 40e-9 or width_b gt 40e-9
-      let missed = missed + 1
-    end
-    if width lt x_least
-      let x_least = width
-    end
-    if width_b lt x_least
-      let x_least = width_b
-    end
-    if width gt x_most
-      let x_most = width
-    end
-    if width_b gt x_most
-      let x_most = width_b
     end
   end
 
@@ -234,14 +184,10 @@ end
 
 let worst = worst * 1e9
 let skew  = skew * 1e9
-let x_least = x_least * 1e9
-let x_most  = x_most * 1e9
 if missed = 0 and checks gt 0
   echo "ctrl_errors = $&errors"
   echo "ctrl_delay_ns = $&worst"
   echo "ctrl_skew_ns = $&skew"
-  echo "ctrl_hold_min_ns = $&x_least"
-  echo "ctrl_hold_max_ns = $&x_most"
 else
   echo "ctrl: $&missed measurements failed, no figures"
 end

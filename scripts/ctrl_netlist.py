@@ -33,8 +33,6 @@ PORTS = [
     ("s_rm_b", "s_rm_b"),
     ("s_rn",   "s_rn"),
     ("s_rn_b", "s_rn_b"),
-    ("s_x",    "s_x"),
-    ("s_x_b",  "s_x_b"),
     ("tr0",    "tr[0]"),
     ("tr1",    "tr[1]"),
     ("tr2",    "tr[2]"),

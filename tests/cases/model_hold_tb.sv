@@ -8,7 +8,7 @@ module model_hold_tb;
 
     real        vin = 1.20, vcmx = 0.80, vrefp = 1.05, vrefm = 0.85, vrefn = 0.65;
     real        vout;
-    logic       s_in, s_fb, s_rp, s_rm, s_rn, s_x = 1'b0;
+    logic       s_in, s_fb, s_rp, s_rm, s_rn;
     logic [2:0] tr;
     real        qx, qb, expected, v2_before, vout_before;
     int         checks = 0, failures = 0;

@@ -14,7 +14,6 @@ module elacas_ctrl_reset_tb;
 
     wire        s_in, s_in_b, s_fb, s_fb_b;
     wire        s_rp, s_rp_b, s_rm, s_rm_b, s_rn, s_rn_b;
-    wire        s_x, s_x_b;
     wire  [2:0] tr, tr_b;
 
     elacas_ctrl dut (.*);
@@ -33,12 +32,12 @@ module elacas_ctrl_reset_tb;
     endtask
 
     task automatic check_known(string label);
-        logic [17:0] outputs;
+        logic [15:0] outputs;
         outputs = {s_in, s_in_b, s_fb, s_fb_b, s_rp, s_rp_b, s_rm, s_rm_b,
-                   s_rn, s_rn_b, s_x, s_x_b, tr, tr_b};
+                   s_rn, s_rn_b, tr, tr_b};
         checks++;
         if ($isunknown(outputs))
-            fail(label, $sformatf("unknown output, in/in_b/fb/fb_b/rp/rp_b/rm/rm_b/rn/rn_b/x/x_b/tr/tr_b %b", outputs));
+            fail(label, $sformatf("unknown output, in/in_b/fb/fb_b/rp/rp_b/rm/rm_b/rn/rn_b/tr/tr_b %b", outputs));
     endtask
 
     // The cleared register selects the mid reference whenever phi2 is high alone

@@ -17,7 +17,6 @@ module elacas_ctrl_tb;
 
     wire        s_in, s_in_b, s_fb, s_fb_b;
     wire        s_rp, s_rp_b, s_rm, s_rm_b, s_rn, s_rn_b;
-    wire        s_x, s_x_b;
     wire  [2:0] tr, tr_b;
 
     elacas_ctrl dut (.*);
@@ -29,7 +28,6 @@ module elacas_ctrl_tb;
     typedef enum logic [1:0] {MID, UP, DOWN} reference_t;
 
     reference_t held;
-    realtime    phi1_rose;
     int         checks;
     int         failures;
 
@@ -81,29 +79,6 @@ module elacas_ctrl_tb;
             fail(label, $sformatf("complements in/fb/rp/rm/rn %b, expected %b", got_b, ~want));
         if (tr !== trim || tr_b !== ~trim)
             fail(label, $sformatf("trim %b gives tr %b tr_b %b", trim, tr, tr_b));
-        check_x(label);
-    endtask
-
-    // S_x: on 3.5 to 4.5 ns after phi1 rises while S_fb is on, off from 15 ns
-    // on and whenever S_fb is off, in between either. The RTL's delay line
-    // gives 5 ns. The kit's functional gate models (FUNCTIONAL, the gates view)
-    // give its cells no delay, so there the hold never opens a window and only
-    // the off checks are made; the ctrl bench measures the window on
-    // transistors at every corner.
-    task automatic check_x(string label);
-        realtime since;
-        since = $realtime - phi1_rose;
-        if (phi1 && phi1e && !phi2 && since >= 3.5ns && since <= 4.5ns) begin
-`ifndef FUNCTIONAL
-            checks++;
-            if (s_x !== 1'b1 || s_x_b !== 1'b0)
-                fail(label, $sformatf("x hold %b/%b %0.1f ns after phi1 rose, expected on", s_x, s_x_b, since));
-`endif
-        end else if (!(phi1 && phi1e && !phi2) || since >= 15ns) begin
-            checks++;
-            if (s_x !== 1'b0 || s_x_b !== 1'b1)
-                fail(label, $sformatf("x hold %b/%b, expected off", s_x, s_x_b));
-        end
     endtask
 
     `include "enable_windows.svh"
@@ -115,8 +90,6 @@ module elacas_ctrl_tb;
     task automatic clocks(logic p1, logic p1e, logic p2);
         if (phi1 === 1'b1 && p1 === 1'b0 && rst_n === 1'b1)
             held = decode(dac_p, dac_n);
-        if (phi1 !== 1'b1 && p1 === 1'b1)
-            phi1_rose = $realtime;
         {phi1, phi1e, phi2} = {p1, p1e, p2};
     endtask
 
@@ -153,8 +126,7 @@ module elacas_ctrl_tb;
         realtime start;
         start = $realtime;
         clocks(1, 1, 0);
-        #4ns    check("period, x hold");
-        #6ns    check("period, phase 1");
+        #10ns   check("period, phase 1");
         decide(p, n);
         #20ns   check("period, phase 1 after decision");
         #16ns   check("period, end of phase 1");
@@ -180,7 +152,6 @@ module elacas_ctrl_tb;
         checks   = 0;
         failures = 0;
         held     = MID;
-        phi1_rose = 0;
         {phi1, phi1e, phi2} = 3'b000;
         decide(0, 0);
         trim  = 3'd4;

@@ -4,7 +4,7 @@
 // Included inside a testbench that has the clocks, the true-level enables,
 // SETTLE and a fail(label, what) task.
 
-always @(s_in, s_fb, s_rp, s_rm, s_rn, s_x, phi1, phi1e, phi2) begin
+always @(s_in, s_fb, s_rp, s_rm, s_rn, phi1, phi1e, phi2) begin
     #SETTLE;
     if ((s_in || s_fb) && (s_rp || s_rm || s_rn))
         fail("monitor", "a sampling switch and a reference switch are on together");
@@ -14,6 +14,4 @@ always @(s_in, s_fb, s_rp, s_rm, s_rn, s_x, phi1, phi1e, phi2) begin
         fail("monitor", "a reference switch is on outside phi2 alone");
     if ((s_in && !(phi1 && !phi2)) || (s_fb && !(phi1e && !phi2)))
         fail("monitor", "a sampling switch is on outside its phase");
-    if (s_x && !(s_fb && phi1 && phi1e && !phi2))
-        fail("monitor", "the x hold is on outside S_fb's window and phi1");
 end

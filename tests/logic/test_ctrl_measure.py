@@ -24,7 +24,6 @@ EDGE = 0.2e-9
 PHI1_RISE, PHI1_FALL = 0.0, 47.5e-9
 PHI1E_RISE, PHI1E_FALL = 0.0, 46.5e-9
 PHI2_RISE, PHI2_FALL = 50e-9, 97.5e-9
-X_FALL = 5e-9              # the x hold's fall, before its driver's delay
 
 
 # -----------------------------------------------------------------------------
@@ -39,11 +38,11 @@ def reference_of(decision):
 
 def pulses():
     """High intervals (rise, fall, period) of every enable, at the clocks' 50% points."""
-    intervals = {node: [] for node in ("s_in", "s_fb", "s_rp", "s_rm", "s_rn", "s_x")}
+    intervals = {node: [] for node in ("s_in", "s_fb", "s_rp", "s_rm", "s_rn")}
     for k in range(PERIODS):
         start = k * 100e-9
         plan = [("s_in", PHI1_RISE, PHI1_FALL), ("s_fb", PHI1E_RISE, PHI1E_FALL),
-                (reference_of(DECISIONS[k]), PHI2_RISE, PHI2_FALL), ("s_x", PHI1_RISE, X_FALL)]
+                (reference_of(DECISIONS[k]), PHI2_RISE, PHI2_FALL)]
         for node, rise, fall in plan:
             intervals[node].append((start + rise, start + fall, k))
     return intervals
@@ -123,47 +122,15 @@ def run(text):
 
 class CtrlMeasureTest(unittest.TestCase):
 
-    def assertFigures(self, figures, errors, delay_ns, skew_ns, hold_ns=(5.3, 5.3)):
-        self.assertEqual(set(figures), {"ctrl_errors", "ctrl_delay_ns", "ctrl_skew_ns",
-                                        "ctrl_hold_min_ns", "ctrl_hold_max_ns"})
+    def assertFigures(self, figures, errors, delay_ns, skew_ns):
+        self.assertEqual(set(figures), {"ctrl_errors", "ctrl_delay_ns", "ctrl_skew_ns"})
         self.assertEqual(figures["ctrl_errors"], errors)
         self.assertAlmostEqual(figures["ctrl_delay_ns"], delay_ns, delta=0.005)
         self.assertAlmostEqual(figures["ctrl_skew_ns"], skew_ns, delta=0.005)
-        self.assertAlmostEqual(figures["ctrl_hold_min_ns"], hold_ns[0], delta=0.005)
-        self.assertAlmostEqual(figures["ctrl_hold_max_ns"], hold_ns[1], delta=0.005)
 
     def test_clean(self):
         figures, output = run(deck())
         self.assertFigures(figures, 0, 0.3, 0.0)
-
-    def test_hold_windows_in_both_orders(self):
-        # the hold falls 2 ns late in period 1 and 1.5 ns early in period 3, or the other way
-        for late, early in ((1, 3), (3, 1)):
-            def delay_of(pin, k, edge):
-                if pin.startswith("s_x") and edge == "fall":
-                    return {late: 2.3e-9, early: -1.2e-9}.get(k, BASE_DELAY)
-                return BASE_DELAY
-            figures, output = run(deck(delay_of))
-            self.assertFigures(figures, 0, 0.3, 0.0, hold_ns=(3.8, 7.3))
-
-    def test_hold_too_short(self):
-        # the hold falls at 1.8 ns in period 2, so both pins are wrong at 2.5 ns
-        def delay_of(pin, k, edge):
-            return -3.2e-9 if (pin.startswith("s_x"), k, edge) == (True, 2, "fall") else BASE_DELAY
-        figures, output = run(deck(delay_of))
-        self.assertFigures(figures, 2, 0.3, 0.0, hold_ns=(1.8, 5.3))
-
-    def test_hold_too_long(self):
-        # still on at 15 ns in period 1
-        def delay_of(pin, k, edge):
-            return 12e-9 if (pin.startswith("s_x"), k, edge) == (True, 1, "fall") else BASE_DELAY
-        figures, output = run(deck(delay_of))
-        self.assertFigures(figures, 2, 0.3, 0.0, hold_ns=(5.3, 17.0))
-
-    def test_stuck_hold_gives_no_figures(self):
-        figures, output = run(deck(replace={"s_x": lambda points: [(0.0, 0.0)]}))
-        self.assertEqual(figures, {})
-        self.assertIn("measurements failed", output)
 
     def test_worst_late(self):
         def delay_of(pin, k, edge):
