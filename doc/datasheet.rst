@@ -462,6 +462,15 @@ trim code of each corner is the one that the production procedure picks at
      - met on the schematic
      - 0.05882
      - tt
+   * - function_spread
+     - at most 0.1
+     - %
+     - 0.09472
+     - 0.09472
+     - tt
+     - met on the schematic
+     - 0.076322
+     - tt
    * - output_offset
      - at least -25, at most 25
      - mV
@@ -512,7 +521,8 @@ reset: as phase 1 starts, the next input's step onto Cs and the last residue
 reach x, and the slow path has not settled them when S_fb opens. In bounds
 with ideal elements, a phase 1 of 247.5 ns read 0.030 and 0.052% at codes 3
 and 5, and a switch that ties x to VCMX for the first 5 ns of phase 1 read
-0.027 and 0.048%. That switch is not built (design failures, item 25).
+0.027 and 0.048%. Built on transistors, that switch worsened model_agreement
+by over a tenth and was left out (design failures, item 25).
 
 4.2 Curves
 ----------
@@ -1157,7 +1167,7 @@ The items below are open and stand on signoff/pending with their best
 figures.
 
 * settling: 105.3 ns at ss_hot (code 3 of the set 3 to 6; 96.6 ns at the production code 4), 90.3 ns at ff_hot (code 3 of 3 to 5), 75.9 ns at ss_cold (code 6 of 3 to 6), 71.2 ns at ff_cold (code 5 of 3 to 5), 50.4 ns at tt (code 3 of 3 to 5; 39.2 ns at code 4), extracted core; the doublet placement leaves a tail of the error that GMO and GMF hold while v2 lags, 0.05 to 0.1% of the step and largest hot, and with CC the residual moves 0.012% of the step a code, so the neighbours of the production code settle later; the integrator placement did not hold the phase margin and DC gain rows with the settling within the supply row (design failures, items 13, 21, 23 and 24; frequency plan, section 3.3)
-* gain_error: 0.282% at ff_hot, 0.103% at ss_hot, 0.073% at tt, 0.070% at ff_cold, 0.037% at ss_cold, extracted core; at tt most of it is the reset's: x is sampled before the slow path has settled the kick of the next input and the last residue, and with phase 1 at 247.5 ns in a bound the settled gain error read -0.005% against -0.071%; a switch that ties x to VCMX early in phase 1 is bounded, not built; GMO's input capacitance seen through the cascode's finite isolation was the earlier reading, and the drawn coupling from oo and fo to vout was cut without effect; the settled gain also depends on the residue before it, 0.072% at tt in the bench's order and 0.080% with its inputs reversed (design failures, items 16, 24 and 25)
+* gain_error: 0.282% at ff_hot, 0.103% at ss_hot, 0.073% at tt, 0.070% at ff_cold, 0.037% at ss_cold, extracted core; at tt most of it is the reset's: x is sampled before the slow path has settled the kick of the next input and the last residue, and with phase 1 at 247.5 ns in a bound the settled gain error read -0.005% against -0.071%; a switch that tied x to VCMX early in phase 1 read 0.035% at tt and was left out, as it worsened model_agreement; GMO's input capacitance seen through the cascode's finite isolation was the earlier reading, and the drawn coupling from oo and fo to vout was cut without effect; the settled gain also depends on the residue before it, 0.072% at tt in the bench's order and 0.080% with its inputs reversed (design failures, items 16, 24 and 25)
 * function: 2.04% at ff_hot, 1.42% at ss_hot, 0.99% at ff_cold, 0.52% at ss_cold, 0.51% at tt, extracted core; after an input below or above the range v2 winds up and OTA2 brings it back through the slow path, and the clipped output kicks vb and vbc; ideal bounds on v1 and v2 left 0.58% at ff_hot (design failures, items 14 and 20)
 * powerup: 2.02% at ff_hot, 1.40% at ss_hot, 1.00% at ff_cold, 0.46% at tt, 0.41% at ss_cold, extracted core; the out-of-range conversions after the supply ramp wind v2 up as in the function row
 * model_agreement: 27.5% at ff_cold, 19.9% at ff_hot, 18.3% at ss_hot, 16.9% at tt, 10.6% at ss_cold, extracted core; the model's first-order stages ring less than the transistors' in the main response, and its tail differs by hundredths of a percent of the step, which moves the 0.03% crossing by tens of ns (design failures, items 19 and 24)

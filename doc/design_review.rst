@@ -465,6 +465,7 @@ in the same form.
      - Scrambled residues from 0.5 to 1.3 V read 0.101% at code 5 in an
        outside bench; the reset leaves x unsettled after the input's kick
      - medium
-     - none yet; an early x-to-VCMX switch is bounded (failures, item 25)
+     - none kept; an early x-to-VCMX switch cost model_agreement (failures,
+       item 25)
      - row function_spread
      - met, 0.095%

@@ -722,6 +722,7 @@ reproduced from the project):
 * An elacas_switch from x to VCMX, driven by ideal 5 ns enables through 100
   ohm, read 0.048% at code 5 and 0.027% at code 3.
 * Levers that did not help, at code 5 with the codes not chosen again:
+
   - C2 cut to 0.32 pF in phase 1, the rest following v2 through an ideal
     buffer: 0.164%.
   - OTA2's gm doubled in phase 1 by an ideal 0.3 mS source: 0.092%. Tripled:
@@ -730,6 +731,56 @@ reproduced from the project):
   - CC at 75 and 125 fF: 0.113 and 0.086%.
   - C2 at 1.25 and 1.37 pF: 0.111 and 0.078%.
 
-Not built in this revision. The switch from x to VCMX needs an enable that
+Attempt 1, built and left out. The switch from x to VCMX needs an enable that
 ends a few ns after phi1 rises. The stage's clocks, phi1, phi1e and phi2, have
-no such edge, so the enable needs a delay on transistors.
+no such edge, so the enable came from a delay on transistors:
+
+- S_x, an elacas_switch from VCMX to x, was on while S_fb's enable was on,
+  until phi1 had passed a line of kit dlygate4sd3_1 cells in elacas_ctrl.
+- Synthesis took the line as a black box, and the flow kept its cells.
+- The SDC took the line out of timing.
+- The ctrl bench measured the hold on transistors.
+
+Ten cells held x for 2.9 to 4.1 ns over the corners, not the 3.6 to 9.4 ns
+that the kit's Liberty gives for them, so the line got fourteen (3.9 ns at
+ss_cold to 5.6 ns at tt). The reset then settled closer to its own level, and
+the production codes moved down by about two. With C2 at 1.47 pF every process
+took code 5 and the noisy trials reached code 7 at tt. C2 at 1.42 pF gave code
+5 at tt and 4 at ss and ff, with the trials picking 3 to 6.
+
+The residue sequences were measured in two places:
+
+- In a diagnostic copy with the ten-cell line and C2 at 1.31 pF,
+  function_spread read 0.033, 0.043 and 0.056% at codes 3, 4 and 5.
+- In the sign-off run of the cells with fourteen cells and C2 at 1.42 pF, the
+  alternating sequence read 0.013 to 0.050% at codes 3 to 6. The trim bench
+  at tt passed its 20 minutes with both sequences, so that run has no
+  function_spread figure. The bench now runs four sequence runs at once and
+  has 30 minutes.
+
+The same run gave the other figures below, against this revision's:
+
+- gain_error: 0.035% at tt (0.073%), 0.242% at ff_hot (0.282%), 0.083% at
+  ss_hot, 0.0097% at ff_cold and 0.0084% at ss_cold.
+- function_typical: 0.035% (0.068%).
+- function: 1.93% at ff_hot (2.04%). powerup: 1.86% (2.02%).
+- settling: 50.6 ns at tt, 66.9 ns at ss_cold, 88.9 ns at ss_hot, 70.1 ns at
+  ff_cold and 87.6 ns at ff_hot.
+- supply: 1.3999 mA (1.3918 mA), within 0.01% of the limit.
+
+model_agreement, a listed miss, went from 16.9 to 26.9% at tt, from 10.6 to
+20.0% at ss_cold, where it held, from 18.3 to 52.5% at ss_hot, from 27.5 to
+54.8% at ff_cold and from 19.9 to 35.4% at ff_hot. Two things moved it:
+
+- The transistors' hot steps settled sooner (82.2 and 80.5 ns at code 4),
+  while the model, which had no hold, settled later with the larger C2 (125.3
+  and 109.0 ns).
+- A model that held x on VCMX while s_x was high read 96.6% at tt and 90.1% at
+  ss_cold. Its reset has no offset to drift across while x is held, so the
+  hold moved its residual at 60 ns by -0.04 to -0.06% of the step, against
+  about -0.02% on the transistors.
+
+A change that worsens a listed miss's figure by over a tenth is left out, so
+the cells went back. The commits "Attempt: hold x on VCMX ..." and "Leave the
+x hold out ..." keep the attempt. It can come back once the model follows the
+reset of the transistors.

@@ -146,8 +146,10 @@ slow path has not brought v1 and v2 back when S_fb opens. So x is sampled off
 by an amount that follows the input. In bounds with ideal elements, a phase 1
 of 247.5 ns read 0.030 and 0.052% at codes 3 and 5, and moved the settled gain
 error of the gainerr conversions at tt from -0.071% to -0.005%. A switch that
-ties x to VCMX for the first 5 ns of phase 1 read 0.027 and 0.048% (design
-failures, item 25).
+ties x to VCMX for the first 5 ns of phase 1 read 0.027 and 0.048%. Built on
+transistors with a delay line in elacas_ctrl, it met the gain_error row at tt
+(0.035%), but it worsened model_agreement by over a tenth, so it was left out
+(design failures, item 25).
 
 The noise figure is an estimate from .noise of the two static phases, 1 kHz to
 100 GHz, plus kT/C, not a periodic noise analysis. The reset stores the
