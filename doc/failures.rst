@@ -755,8 +755,9 @@ The residue sequences were measured in two places:
 - In the sign-off run of the cells with fourteen cells and C2 at 1.42 pF, the
   alternating sequence read 0.013 to 0.050% at codes 3 to 6. The trim bench
   at tt passed its 20 minutes with both sequences, so that run has no
-  function_spread figure. The bench now runs four sequence runs at once and
-  has 30 minutes.
+  function_spread figure. The bench now runs four sequence runs at once, and
+  on these cells it ends within its 20 minutes (about 10 minutes at tt in a
+  clean clone's CI run).
 
 The same run gave the other figures below, against this revision's:
 

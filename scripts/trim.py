@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ctrl_netlist  # noqa: E402
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -94,7 +95,6 @@ ENVS = {
 }
 READ_BEFORE = 0.1 * NS     # s, driven reading before the switch opens
 DRIVEN_KIT  = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__inv_4")
-KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # production test, whose code the part keeps at every temperature and supply
 PROD_TEMP   = 27           # C
@@ -279,6 +279,16 @@ wrdata {output} v(phi2) {NEXT_CAP}
 """
 
 
+def switch_read(sequence):
+    """Whether the sequence reads each residue before the next stage's switch opens."""
+    return ENVS[SEQUENCES[sequence]["env"]]["read_ns"] is None
+
+
+def sequence_vectors(sequence):
+    """Vectors that a sequence's run saves and its measurement reads."""
+    return [NEXT_CAP, "v(nx)", "v(nxb)"] if switch_read(sequence) else [NEXT_CAP]
+
+
 def sequence_conversions(sequence):
     """Input, decision and ideal residue of every period, warm-up first."""
     if sequence not in SEQUENCES:
@@ -307,7 +317,7 @@ def sequence_deck(sequence, code, vdd, header, netlist, output, kit=None):
     """Deck of one sequence; kit is the file of kit cells that the driven environment needs."""
     conversions = sequence_conversions(sequence)
     env = ENVS[SEQUENCES[sequence]["env"]]
-    if env["read_ns"] is None and kit is None:
+    if switch_read(sequence) and kit is None:
         raise TrimError(f"the {sequence} sequence's environment needs the kit's cells")
 
     # VIN changes 1 ns before phi1 rises, each decision at its environment's time
@@ -324,7 +334,7 @@ def sequence_deck(sequence, code, vdd, header, netlist, output, kit=None):
     stop = len(conversions) * SEQ_PERIOD / NS
     keep = [line for line in pins(vdd, code, f"PWL(0 0 5n 0 5.2n {vdd})").splitlines()
             if not re.match(r"[VR](vin|dac_p|dac_n)\b", line)]
-    saved = NEXT_CAP if env["read_ns"] is not None else f"{NEXT_CAP} v(nx) v(nxb)"
+    saved = " ".join(sequence_vectors(sequence))
     kit_line = f".include {kit}\n" if kit is not None else ""
     return f"""* trim {sequence} sequence of residues, code {code}
 .include {header}
@@ -481,11 +491,10 @@ def measure_step(path):
 
 def sequence_read_times(sequence, t, vectors):
     """Reading time of each judged residue: fixed, or before the next stage's switch opens."""
-    env = ENVS[SEQUENCES[sequence]["env"]]
     first = len(SEQUENCES[sequence]["warmup"])
     periods = range(first, len(sequence_conversions(sequence)))
-    if env["read_ns"] is not None:
-        return [k * SEQ_PERIOD + env["read_ns"] * NS for k in periods]
+    if not switch_read(sequence):
+        return [k * SEQ_PERIOD + ENVS[SEQUENCES[sequence]["env"]]["read_ns"] * NS for k in periods]
     times = []
     for k in periods:
         # the enables switch about 50 ns into the period and again 47.5 ns later
@@ -500,9 +509,7 @@ def sequence_read_times(sequence, t, vectors):
 
 def measure_sequence(sequence, path):
     """Worst error after the mean of the judged residues, and that mean in V."""
-    env = ENVS[SEQUENCES[sequence]["env"]]
-    names = [NEXT_CAP] if env["read_ns"] is not None else [NEXT_CAP, "v(nx)", "v(nxb)"]
-    t, vectors = measure.read_wrdata(path, names, min_rows=100)
+    t, vectors = measure.read_wrdata(path, sequence_vectors(sequence), min_rows=100)
     conversions = sequence_conversions(sequence)
     first = len(SEQUENCES[sequence]["warmup"])
     times = sequence_read_times(sequence, t, vectors)
@@ -663,12 +670,13 @@ def sequence_runs(sequences, directory, codes, vdd, header, netlist, notes, work
     Returns {sequence: {code: worst error}}, in the order of sequences and codes.
     """
     kit = None
-    if any(ENVS[SEQUENCES[sequence]["env"]]["read_ns"] is None for sequence in sequences):
+    if any(switch_read(sequence) for sequence in sequences):
+        try:
+            library = Path(ctrl_netlist.kit_library())
+        except ctrl_netlist.NetlistError as error:
+            raise TrimError(f"the driven environment needs the kit's cells: {error}") from None
         kit = directory / "kit_cells.spice"
-        root = os.environ.get("PDK_ROOT")
-        if not root:
-            raise TrimError("PDK_ROOT is not set, and the driven environment needs the kit's cells")
-        kit.write_text(kit_cells(netlist.read_text(), DRIVEN_KIT, Path(root) / KIT_LIBRARY))
+        kit.write_text(kit_cells(netlist.read_text(), DRIVEN_KIT, library))
 
     def one(sequence, code):
         name = f"{sequence}_c{code}"

@@ -232,7 +232,7 @@ def write_sequence(path, sequence, errors, stop=None, fall_ns=97.5, rise_ns=97.6
         levels = np.array([residue for _, _, residue in conversions])
     offsets = np.array([0.0] * first + list(errors))
     cap = levels[period] + offsets[period]
-    if trim.ENVS[trim.SEQUENCES[sequence]["env"]]["read_ns"] is None:
+    if trim.switch_read(sequence):
         phase = (t / NS) % 100
         nx = np.where((phase > 50) & (phase < fall_ns), 1.8, 0.0)
         nxb = np.where((phase > 50) & (phase < rise_ns), 0.0, 1.8)
@@ -454,7 +454,7 @@ def test_sequence_runs_keep_sequences_apart(monkeypatch, tmp_path):
 
 def test_sequence_runs_driven_kit(monkeypatch, tmp_path):
     # the driven environment's run writes the kit cells that the netlist lacks, and fails without a kit
-    library = tmp_path / "pdk" / trim.KIT_LIBRARY
+    library = tmp_path / "pdk" / trim.ctrl_netlist.KIT_LIBRARY
     library.parent.mkdir(parents=True)
     library.write_text("".join(f".subckt {name} A VGND VNB VPB VPWR X\n.ends\n" for name in trim.DRIVEN_KIT))
     netlist = tmp_path / "cells.spice"
