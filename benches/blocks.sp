@@ -133,6 +133,9 @@ XCFu  cfu 0 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65 MF=1
 Vcfu  cfu 0 dc 0.85 ac 1
 XCCu  ccu 0 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
 Vccu  ccu 0 dc 0.9 ac 1
+* the next stage's capacitor, at its phase-1 level
+XCNu  cnu 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1
+Vcnu  cnu 0 dc 0.85 ac 1
 
 .control
 * inner stages' gain well above their poles, for the stage capacitances
@@ -145,6 +148,7 @@ let w10 = 2 * pi * 10e6
 let cs_pf = 2 * imag(-i(vcsu)) / w10 * 1e12
 let cf_pf = imag(-i(vcfu)) / w10 * 1e12
 let cc_pf = imag(-i(vccu)) / w10 * 1e12
+let cn_pf = imag(-i(vcnu)) / w10 * 1e12
 let cxx_pf = imag(-i(v.xpxx.vport) / v(xx)) / w10 * 1e12
 let cx_pf = cxx_pf - cs_pf - cf_pf
 
@@ -209,10 +213,12 @@ let cs_pf = ac1.cs_pf
 let cf_pf = ac1.cf_pf
 let cx_pf = ac1.cx_pf
 let cc_pf = ac1.cc_pf
+let cn_pf = ac1.cn_pf
 let co_pf = ac2.co_pf
 echo "cs_pf = $&cs_pf"
 echo "cf_pf = $&cf_pf"
 echo "cc_pf = $&cc_pf"
+echo "cn_pf = $&cn_pf"
 echo "cx_pf = $&cx_pf"
 echo "co_pf = $&co_pf"
 

@@ -33,6 +33,7 @@ module elacas_model #(
     parameter real CL    = 2.24727e-12,
     parameter real CB    = 25e-15,
     parameter real CC    = 99.4e-15,
+    parameter real CN    = 0.99e-12,
 
     // output level of the extraction, where the stage currents balance, and
     // v2 at that level (V)
@@ -55,8 +56,8 @@ module elacas_model #(
     parameter int  CODE  = 4,
     parameter real STEP  = 0.01
 ) (
-    input  real        vin, vcmx, vrefp, vrefm, vrefn,
-    input  logic       s_in, s_fb, s_rp, s_rm, s_rn,
+    input  real        vin, vcmx, vrefp, vrefm, vrefn, vnpre,
+    input  logic       s_in, s_fb, s_rp, s_rm, s_rn, s_nx,
     input  logic [2:0] tr,
     output real        vout
 );
@@ -143,10 +144,13 @@ module elacas_model #(
     real i1, i2, iout;
     bit  started = 0;
     bit  laid = 0;
+    bit  sampled = 0;
 
-    // CL is measured with CC on vout, where CC sits while S_fb is open
+    // CL is measured with CC and the next stage's capacitor on vout. CC sits
+    // there while S_fb is open, and the next stage's capacitor while its
+    // switch s_nx is closed; in phase 1 it is held at vnpre.
     function automatic real load();
-        return laid ? CL - CC : CL;
+        return CL - (laid ? CC : 0.0) - (sampled ? 0.0 : CN);
     endfunction
 
     function automatic real charge_x();
@@ -240,6 +244,16 @@ module elacas_model #(
         end else if (s_fb !== 1'b1 && laid) begin
             laid = 0;
             qo = qo + CC * (V2OP + v2);
+        end
+
+        // The next stage's capacitor joins vout with its charge at vnpre as
+        // s_nx closes, and leaves with its charge at vout as s_nx opens.
+        if (s_nx === 1'b1 && !sampled) begin
+            sampled = 1;
+            qo = qo + CN * vnpre;
+        end else if (s_nx !== 1'b1 && sampled) begin
+            sampled = 0;
+            qo = qo - CN * vout;
         end
 
         // stage currents

@@ -9,6 +9,7 @@ localparam real VCMX  = 0.80;
 localparam real VREFP = 1.05;
 localparam real VREFM = 0.85;
 localparam real VREFN = 0.65;
+localparam real VNPRE = 0.85;
 
 logic       phi1, phi1e, phi2;
 logic       dac_p, dac_n, rst_n;
@@ -24,6 +25,13 @@ real        vcmx  = VCMX;
 real        vrefp = VREFP;
 real        vrefm = VREFM;
 real        vrefn = VREFN;
+real        vnpre = VNPRE;
+
+// The next stage samples vout while a reference switch is closed, which
+// with the benches' clocks is while phi2 is high, as in the stage benches,
+// and is held at VNPRE otherwise. Clocks that overlap from outside leave
+// the window to the control logic, which opens S_fb first.
+wire        s_nx = s_rp | s_rm | s_rn;
 
 elacas_ctrl ctrl (.*);
 

@@ -15,7 +15,6 @@ module elacas_model_plan_tb #(
     localparam realtime SAMPLE = 0.1ns;
     localparam int      SAMPLES = 3500;
     localparam real     VDD    = 1.8;
-    localparam real     VNPRE  = 0.85;
 
     `include "elacas_model_harness.svh"
 

@@ -13,7 +13,6 @@ module elacas_model_step_tb #(
     localparam realtime PHASE2 = 300ns;
     localparam realtime SAMPLE = 0.1ns;
     localparam real     VDD    = 1.8;
-    localparam real     VNPRE  = 0.85;
 
     `include "elacas_model_harness.svh"
 

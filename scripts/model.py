@@ -40,7 +40,7 @@ LOOP_LEVEL  = "13"
 WIRES       = {"x": "cw_x", "vout": "cw_vout", "cb": "cw_cb"}
 
 BLOCK_FIGURES = ["gm1_us", "g1_us", "c1_held_pf", "gm2_us", "g2_us", "c2_held_pf", "gm3_us", "gmf_us", "gmo_us",
-                 "gl_us", "cs_pf", "cf_pf", "cx_pf", "co_pf", "gain_cl", "cc_pf", "v2_op_v",
+                 "gl_us", "cs_pf", "cf_pf", "cx_pf", "co_pf", "gain_cl", "cc_pf", "cn_pf", "v2_op_v",
                  "i1_max_ua", "i1_min_ua", "io_max_ua", "io_min_ua", "i2_max_ua", "i2_min_ua",
                  "if_max_ua", "if_min_ua", "i3_max_ua", "i3_min_ua"]
 GAIN_FIGURES = [f"gain_{level}_db" for level in LEVELS]
@@ -54,7 +54,8 @@ PARAMETERS = [
     ("GL05", "gl05_us", 1e6), ("GL07", "gl07_us", 1e6), ("GL09", "gl09_us", 1e6),
     ("GL11", "gl11_us", 1e6), ("GL13", "gl13_us", 1e6),
     ("CS", "cs_pf", 1e12), ("CF", "cf_pf", 1e12), ("CX", "cx_pf", 1e12), ("CL", "cl_pf", 1e12),
-    ("CB", "cb_pf", 1e12), ("VOP", "vop_v", 1.0), ("CC", "cc_pf", 1e12), ("V2OP", "v2_op_v", 1.0),
+    ("CB", "cb_pf", 1e12), ("VOP", "vop_v", 1.0), ("CC", "cc_pf", 1e12), ("CN", "cn_pf", 1e12),
+    ("V2OP", "v2_op_v", 1.0),
     ("I1HI", "i1_hi_ua", 1e6), ("I1LO", "i1_lo_ua", 1e6), ("I2HI", "i2_hi_ua", 1e6), ("I2LO", "i2_lo_ua", 1e6),
     ("I3HI", "i3_hi_ua", 1e6), ("I3LO", "i3_lo_ua", 1e6), ("IFHI", "if_hi_ua", 1e6), ("IFLO", "if_lo_ua", 1e6),
     ("IOHI", "io_hi_ua", 1e6), ("IOLO", "io_lo_ua", 1e6),
@@ -240,9 +241,11 @@ def model_parameters(blocks, gains, wires, f, gain, code):
     p["CB"] = wires["cb"]
     p["VOP"] = LEVELS[LOOP_LEVEL]
     p["CC"] = b["cc_pf"] * 1e-12
+    p["CN"] = b["cn_pf"] * 1e-12
     p["V2OP"] = b["v2_op_v"]
-    if p["CC"] <= 0:
-        raise ModelError(f"carry capacitor {p['CC']:.3g} F is not positive")
+    for name, what in (("CC", "carry capacitor"), ("CN", "next stage's capacitor")):
+        if p[name] <= 0:
+            raise ModelError(f"{what} {p[name]:.3g} F is not positive")
     if p["CX"] <= 0:
         raise ModelError(f"input capacitance {p['CX']:.3g} F is not positive")
 
@@ -250,6 +253,8 @@ def model_parameters(blocks, gains, wires, f, gain, code):
     beta = p["CF"] / (p["CS"] + p["CF"] + p["CX"])
     load, fc = fit_load(f, gain, p, beta)
     p["CL"] = load + wires["vout"]
+    if p["CL"] <= p["CN"] + p["CC"]:
+        raise ModelError(f"output capacitance {p['CL']:.3g} F does not hold CN and CC")
 
     # large-signal limits
     for stage, key in (("1", "i1"), ("2", "i2"), ("3", "i3"), ("F", "if"), ("O", "io")):

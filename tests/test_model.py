@@ -69,10 +69,14 @@ def test_read_blocks_figures():
     assert figures["gain_cl"] == 2.0004
 
 
-@pytest.mark.parametrize("name", ["model_blocks_missing.log", "model_blocks_garbled.log",
-                                  "model_blocks_nan.log", "model_blocks_twice.log"])
-def test_read_blocks_figures_fails(name):
-    with pytest.raises(ModelError):
+@pytest.mark.parametrize("name, message", [
+    ("model_blocks_missing.log", "0 lines of 'gain_cl"),
+    ("model_blocks_garbled.log", "gmo_us is '5.4e-3x'"),
+    ("model_blocks_nan.log", "c2_held_pf is nan"),
+    ("model_blocks_twice.log", "2 lines of 'gm3_us"),
+])
+def test_read_blocks_figures_fails(name, message):
+    with pytest.raises(ModelError, match=re.escape(message)):
         model.read_figures((CASES / name).read_text(), model.BLOCK_FIGURES, name)
 
 
@@ -290,7 +294,7 @@ def test_model_holds_charge_and_follows_the_code(tmp_path):
                     str(CASES / "model_hold_tb.sv")], check=True, capture_output=True)
     run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=tmp_path)
     assert run.returncode == 0
-    assert "checks = 8" in run.stdout
+    assert "checks = 11" in run.stdout
     assert "failures = 0" in run.stdout, run.stdout
 
 

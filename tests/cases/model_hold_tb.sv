@@ -6,11 +6,11 @@
 
 module model_hold_tb;
 
-    real        vin = 1.20, vcmx = 0.80, vrefp = 1.05, vrefm = 0.85, vrefn = 0.65;
+    real        vin = 1.20, vcmx = 0.80, vrefp = 1.05, vrefm = 0.85, vrefn = 0.65, vnpre = 0.85;
     real        vout;
-    logic       s_in, s_fb, s_rp, s_rm, s_rn;
+    logic       s_in, s_fb, s_rp, s_rm, s_rn, s_nx;
     logic [2:0] tr;
-    real        qx, qb, expected, v2_before, vout_before;
+    real        qx, qo, qb, expected, v2_before, vout_before;
     int         checks = 0, failures = 0;
 
     elacas_model stage (.*);
@@ -29,7 +29,7 @@ module model_hold_tb;
 
     initial begin
         tr = 3'd4;
-        {s_in, s_fb, s_rp, s_rm, s_rn} = 5'b11000;
+        {s_in, s_fb, s_rp, s_rm, s_rn, s_nx} = 6'b110000;
         #45ns s_fb = 1'b0;
         #1ns  s_in = 1'b0;
 
@@ -48,6 +48,25 @@ module model_hold_tb;
         #45ns;
         expected = 0.80 + 2.0 * (1.20 - 1.05);
         check($sformatf("residue %.5f V, expected %.5f V", vout, expected), magnitude(vout - expected) < 2e-3);
+
+        // the next stage's capacitor brings its charge at vnpre as s_nx
+        // closes, pulling vout towards vnpre, and takes its charge at vout
+        // as s_nx opens; one 10 ps step of the stage's current moves the
+        // charge by far less than the 2% allowed
+        qo = stage.qo;
+        vout_before = vout;
+        s_nx = 1'b1;
+        #0.005ns;
+        check($sformatf("charge on vout %.4g C after s_nx closes, expected %.4g C", stage.qo, qo + stage.CN * vnpre),
+              magnitude(stage.qo - qo - stage.CN * vnpre) < 0.02 * stage.CN * vnpre);
+        check("vout moved towards vnpre by more than 50 mV", vout_before - vout > 0.05);
+        #45ns;
+        qo = stage.qo;
+        vout_before = vout;
+        s_nx = 1'b0;
+        #0.005ns;
+        check($sformatf("charge on vout %.4g C after s_nx opens, expected %.4g C", stage.qo, qo - stage.CN * vout_before),
+              magnitude(stage.qo - qo + stage.CN * vout_before) < 0.02 * stage.CN * vout_before);
 
         // CC carries vout's level onto v2 as S_fb closes
         s_rp = 1'b0;
