@@ -152,6 +152,14 @@ let cn_pf = imag(-i(vcnu)) / w10 * 1e12
 let cxx_pf = imag(-i(v.xpxx.vport) / v(xx)) / w10 * 1e12
 let cx_pf = cxx_pf - cs_pf - cf_pf
 
+* transconductances in the main response's band, above the inner poles and
+* the corner where vb follows v1
+let gm1_10mhz_us = mag(i(v.xpx1.vport) / v(xx)) * 1e6
+let gmo_10mhz_us = mag(i(v.xpxo.vport) / v(xx)) * 1e6
+let gm2_10mhz_us = mag(i(v.xp12.vport) / v(xl1.xamp.v1)) * 1e6
+let gmf_10mhz_us = mag(i(v.xp1o.vport) / v(xl1.xamp.v1)) * 1e6
+let gm3_10mhz_us = mag(i(v.xp2o.vport) / v(xl2.xamp.v2)) * 1e6
+
 * output node: A = (gm3 a1 a2 + gmf a1 + gmo) / (GL + s CL) at 100 MHz
 ac lin 1 100e6 100e6
 let ao_re = real(v(vout) / v(xin))
@@ -214,11 +222,21 @@ let cf_pf = ac1.cf_pf
 let cx_pf = ac1.cx_pf
 let cc_pf = ac1.cc_pf
 let cn_pf = ac1.cn_pf
+let gm1_10mhz_us = ac1.gm1_10mhz_us
+let gm2_10mhz_us = ac1.gm2_10mhz_us
+let gm3_10mhz_us = ac1.gm3_10mhz_us
+let gmf_10mhz_us = ac1.gmf_10mhz_us
+let gmo_10mhz_us = ac1.gmo_10mhz_us
 let co_pf = ac2.co_pf
 echo "cs_pf = $&cs_pf"
 echo "cf_pf = $&cf_pf"
 echo "cc_pf = $&cc_pf"
 echo "cn_pf = $&cn_pf"
+echo "gm1_10mhz_us = $&gm1_10mhz_us"
+echo "gm2_10mhz_us = $&gm2_10mhz_us"
+echo "gm3_10mhz_us = $&gm3_10mhz_us"
+echo "gmf_10mhz_us = $&gmf_10mhz_us"
+echo "gmo_10mhz_us = $&gmo_10mhz_us"
 echo "cx_pf = $&cx_pf"
 echo "co_pf = $&co_pf"
 

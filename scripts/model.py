@@ -40,6 +40,7 @@ LOOP_LEVEL  = "13"
 WIRES       = {"x": "cw_x", "vout": "cw_vout", "cb": "cw_cb"}
 
 BLOCK_FIGURES = ["gm1_us", "g1_us", "c1_held_pf", "gm2_us", "g2_us", "c2_held_pf", "gm3_us", "gmf_us", "gmo_us",
+                 "gm1_10mhz_us", "gm2_10mhz_us", "gm3_10mhz_us", "gmf_10mhz_us", "gmo_10mhz_us",
                  "gl_us", "cs_pf", "cf_pf", "cx_pf", "co_pf", "gain_cl", "cc_pf", "cn_pf", "v2_op_v",
                  "i1_max_ua", "i1_min_ua", "io_max_ua", "io_min_ua", "i2_max_ua", "i2_min_ua",
                  "if_max_ua", "if_min_ua", "i3_max_ua", "i3_min_ua"]
@@ -215,12 +216,15 @@ def model_parameters(blocks, gains, wires, f, gain, code):
     held at its value at the blocks bench's level.
     """
     b = blocks
-    p = {"GM1": b["gm1_us"] * 1e-6, "G1": b["g1_us"] * 1e-6, "C1": b["c1_held_pf"] * 1e-12,
-         "GM2": b["gm2_us"] * 1e-6, "G2": b["g2_us"] * 1e-6, "C2": b["c2_held_pf"] * 1e-12,
-         "GM3": b["gm3_us"] * 1e-6, "GMF": b["gmf_us"] * 1e-6, "GMO": b["gmo_us"] * 1e-6}
-    for name in ("GM1", "G1", "C1", "GM2", "G2", "C2", "GM3", "GMF", "GMO"):
-        if p[name] <= 0:
-            raise ModelError(f"{name} is {p[name]:.4g}, not positive")
+    for name in ("gm1_us", "g1_us", "gm2_us", "g2_us", "gm1_10mhz_us", "gm2_10mhz_us", "gm3_10mhz_us",
+                 "gmf_10mhz_us", "gmo_10mhz_us", "c1_held_pf", "c2_held_pf"):
+        if b[name] <= 0:
+            raise ModelError(f"{name} is {b[name]:.4g}, not positive")
+    p = {"GM1": b["gm1_10mhz_us"] * 1e-6, "G1": b["g1_us"] * 1e-6 * b["gm1_10mhz_us"] / b["gm1_us"],
+         "C1": b["c1_held_pf"] * 1e-12,
+         "GM2": b["gm2_10mhz_us"] * 1e-6, "G2": b["g2_us"] * 1e-6 * b["gm2_10mhz_us"] / b["gm2_us"],
+         "C2": b["c2_held_pf"] * 1e-12,
+         "GM3": b["gm3_10mhz_us"] * 1e-6, "GMF": b["gmf_10mhz_us"] * 1e-6, "GMO": b["gmo_10mhz_us"] * 1e-6}
     if b["gl_us"] <= 0:
         raise ModelError(f"gl_us is {b['gl_us']:.4g}, not positive")
 

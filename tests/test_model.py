@@ -108,8 +108,8 @@ CF = (1e-12 - 2.0004 * HELD_X / A0) / 2.0004
 
 def stand_in():
     """Parameters of the case log that the loop's gain depends on."""
-    return {"GM1": 120e-6, "G1": 0.8e-6, "C1": 0.4e-12, "GM2": 130e-6, "G2": 0.9e-6, "C2": 1.6e-12,
-            "GM3": 700e-6, "GMF": 2900e-6, "GMO": 5400e-6, "GL13": 60e-6, "CS": 1e-12, "CF": CF}
+    return {"GM1": 118e-6, "G1": 0.8e-6 * 118 / 120, "C1": 0.4e-12, "GM2": 117e-6, "G2": 0.9e-6 * 117 / 130,
+            "C2": 1.6e-12, "GM3": 693e-6, "GMF": 2610e-6, "GMO": 5450e-6, "GL13": 60e-6, "CS": 1e-12, "CF": CF}
 
 
 def case_parameters(load=2.0e-12):
@@ -122,9 +122,18 @@ def case_parameters(load=2.0e-12):
 
 def test_parameters_from_the_case_log():
     _, _, _, params = case_parameters()
-    assert params["GM1"] == pytest.approx(120e-6)
+    # transconductances at 10 MHz, each inner stage's conductance scaled with
+    # its gm so that its gain at 1 kHz stays
+    assert params["GM1"] == pytest.approx(118e-6)
+    assert params["GM2"] == pytest.approx(117e-6)
+    assert params["GM3"] == pytest.approx(693e-6)
+    assert params["GMF"] == pytest.approx(2610e-6)
+    assert params["GMO"] == pytest.approx(5450e-6)
+    assert params["GM1"] / params["G1"] == pytest.approx(120 / 0.8)
+    assert params["GM2"] / params["G2"] == pytest.approx(130 / 0.9)
+    assert params["G2"] == pytest.approx(0.9e-6 * 0.9)
     assert params["C2"] == pytest.approx(1.6e-12)
-    assert params["GMO"] == pytest.approx(5400e-6)
+    assert params["CN"] == pytest.approx(1e-12)
 
     # Cf from the closed-loop gain with A0 of 86 dB at 1.3 V, and the rest of x in Cx
     assert params["CF"] == pytest.approx(CF, rel=1e-9)
@@ -164,6 +173,21 @@ def test_crossover_fails_without_a_crossing():
         model.crossover(f, np.full(f.size, 10.0), 1.0)
     with pytest.raises(ModelError):
         model.crossover(f, np.full(f.size, 0.5), 1.0)
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("gm2_10mhz_us", 0.0, "gm2_10mhz_us is 0"),
+    ("gmf_10mhz_us", -2610.0, "gmf_10mhz_us is -2610"),
+    ("cn_pf", 0.0, "next stage's capacitor"),
+    ("cn_pf", 2.5, "does not hold CN and CC"),
+])
+def test_parameters_fail_on_a_bad_figure(name, value, message):
+    blocks = model.read_figures((CASES / "model_blocks.log").read_text(), model.BLOCK_FIGURES, "case")
+    gains = model.read_figures((CASES / "model_gain.log").read_text(), model.GAIN_FIGURES, "case")
+    blocks[name] = value
+    f = np.logspace(4, 9, 101)
+    with pytest.raises(ModelError, match=re.escape(message)):
+        model.model_parameters(blocks, gains, WIRES, f, known_loop(stand_in(), 2e-12, f), 4)
 
 
 def test_limits_on_one_side_fail():
@@ -301,8 +325,9 @@ def test_model_holds_charge_and_follows_the_code(tmp_path):
 # -----------------------------------------------------------------------------
 # Capacitor units of the blocks bench
 # -----------------------------------------------------------------------------
-# The blocks bench measures Cs, Cf and CC on units of its own, so each unit
-# must keep the size of the stage's capacitor that the model takes it for.
+# The blocks bench measures Cs, Cf, CC and the next stage's capacitor on units
+# of its own, so each unit must keep the size of the capacitor that the model
+# takes it for.
 
 def mim_size(text, name):
     found = re.findall(rf"^{name}\s.*?sky130_fd_pr__cap_mim_m3_1\s+W=(\S+)\s+L=(\S+)", text, re.MULTILINE)
@@ -310,15 +335,17 @@ def mim_size(text, name):
     return found[0]
 
 
-@pytest.mark.parametrize("unit, cell, name", [
-    ("XCSu", "elacas.spice", "XCS1"),
-    ("XCSu", "elacas.spice", "XCS2"),
-    ("XCFu", "elacas.spice", "XCF"),
-    ("XCCu", "elacas_amp.spice", "XCC"),
+@pytest.mark.parametrize("unit, path, name", [
+    ("XCSu", "cells/elacas.spice", "XCS1"),
+    ("XCSu", "cells/elacas.spice", "XCS2"),
+    ("XCFu", "cells/elacas.spice", "XCF"),
+    ("XCCu", "cells/elacas_amp.spice", "XCC"),
+    ("XCNu", "benches/lib/stage_env.sp", "XCnext"),
+    ("XCNu", "benches/lib/stage_env_driven.sp", "XCnext"),
 ])
-def test_blocks_units_match_the_stage(unit, cell, name):
+def test_blocks_units_match_the_stage(unit, path, name):
     blocks = (ROOT / "benches" / "blocks.sp").read_text()
-    stage = (ROOT / "cells" / cell).read_text()
+    stage = (ROOT / path).read_text()
     assert mim_size(blocks, unit) == mim_size(stage, name)
 
 
