@@ -285,12 +285,12 @@ trim code of each corner is the one that the production procedure picks at
    * - model_agreement
      - at most 15
      - %
-     - 16.95
-     - 27.512
-     - ff_cold
-     - missed on the schematic
-     - 29.814
-     - ff_cold
+     - 3.946
+     - 13.28
+     - ss_cold
+     - met on the schematic
+     - 12.117
+     - ff_hot
    * - function_typical
      - at most 0.1
      - %
@@ -698,15 +698,24 @@ near the ends of the range. OTA3's tail scales with the trim code as
 (7 + code) / (7 + extraction code) and its gm as the square root of that. CC
 moves its charge from vout to v2 as S_fb closes, which sets v2 to
 (C2 v2 + CC vout) / (C2 + CC) with v2 counted from 0 V, and back onto vout as
-S_fb opens.
+S_fb opens. The next stage's capacitor CN sits on vout while a reference
+switch is closed, which with the benches' clocks is phi2's high time, and is
+held at 0.85 V otherwise, as in the stage benches. It brings its charge at
+0.85 V as it joins vout and takes its charge at vout as it leaves, so that in
+phase 1 vout carries CL less CC and CN.
 
 The model bench (scripts/model.py) finds the production code by the procedure
 of section 5, simulates the corner's headline step at that code, and takes
 the parameters from the blocks bench (each stage at a 1.3 V output, the step's
 final level) and the gain bench at the same corner and code, with the
-extracted core. It then runs the same conversion on the model in Icarus, and
-compares the two 0.03% settling times. The parameters of each corner, from
-the model bench of the sign-off run named in section 4.1, are given below.
+extracted core. The transconductances are those at 10 MHz, in the main
+response's band: OTA2 and GMF share the reference vb, which follows v1 above a
+few MHz, so their transconductances at 10 MHz lie about a tenth below their
+1 kHz values. Each inner stage's conductance is scaled with its gm, so that
+its gain at 1 kHz stays the bench's. CN is measured on a unit of its own. The
+bench then runs the same conversion on the model in Icarus, and compares the
+two 0.03% settling times. The parameters of each corner, from the model bench
+of the sign-off run named in section 4.1, are given below.
 
 .. list-table::
    :header-rows: 1
@@ -723,60 +732,60 @@ the model bench of the sign-off run named in section 4.1, are given below.
      - 4
      - 4
      - 4
-   * - gm1 (uS)
-     - 125.8
-     - 128.2
-     - 99.24
-     - 153.8
-     - 114.5
-   * - G1 (uS)
-     - 0.7887
-     - 0.7718
-     - 0.7101
-     - 0.9118
-     - 0.8784
+   * - gm1 at 10 MHz (uS)
+     - 126.3
+     - 128.7
+     - 99.46
+     - 154.5
+     - 114.8
+   * - G1, for the stage's 1 kHz gain (uS)
+     - 0.7914
+     - 0.7749
+     - 0.7117
+     - 0.9156
+     - 0.8805
    * - C1 (pF)
      - 0.3798
-     - 0.3873
+     - 0.3875
      - 0.3784
      - 0.3851
      - 0.3848
-   * - gm2 (uS)
-     - 128.1
-     - 133.5
-     - 100.1
-     - 158.1
-     - 114.8
-   * - G2 (uS)
-     - 0.8224
-     - 0.8262
-     - 0.733
-     - 0.9578
-     - 0.8887
+   * - gm2 at 10 MHz (uS)
+     - 115.7
+     - 120.7
+     - 90.92
+     - 142.3
+     - 103.6
+   * - G2, for the stage's 1 kHz gain (uS)
+     - 0.7423
+     - 0.7471
+     - 0.6659
+     - 0.8622
+     - 0.8013
    * - C2 (pF)
      - 1.384
      - 1.548
      - 1.544
      - 1.233
      - 1.23
-   * - gm3 (uS)
-     - 709.3
-     - 698
-     - 564.1
-     - 883.5
-     - 646.1
-   * - gmf (uS)
-     - 2834
-     - 2905
-     - 2168
-     - 3513
-     - 2474
-   * - gmo (uS)
-     - 5308
-     - 5199
-     - 4066
-     - 6487
-     - 4616
+   * - gm3 at 10 MHz (uS)
+     - 701.4
+     - 689.6
+     - 558.7
+     - 873.1
+     - 641.3
+   * - gmf at 10 MHz (uS)
+     - 2569
+     - 2639
+     - 1980
+     - 3174
+     - 2244
+   * - gmo at 10 MHz (uS)
+     - 5367
+     - 5275
+     - 4106
+     - 6561
+     - 4659
    * - GL at 0.5 V (uS)
      - 75.88
      - 55.83
@@ -814,17 +823,23 @@ the model bench of the sign-off run named in section 4.1, are given below.
      - 0.6152
      - 0.6144
    * - CL (pF)
-     - 2.247
-     - 2.553
+     - 2.253
+     - 2.56
      - 2.484
-     - 2.023
-     - 2.026
+     - 2.03
+     - 2.029
    * - CC (pF)
      - 0.0994
      - 0.1138
      - 0.1138
      - 0.0861
      - 0.0861
+   * - CN (pF)
+     - 0.9999
+     - 1.124
+     - 1.124
+     - 0.8824
+     - 0.8824
    * - v2 at 1.3 V (V)
      - 0.9198
      - 0.9157
@@ -862,18 +877,18 @@ the model bench of the sign-off run named in section 4.1, are given below.
      - -726.1
      - -605.2
 
-The agreement at each corner is given below. The model carries CC and
-reproduces the hot corners' tail at 60 ns (+0.086% of the step against +0.092%
-for the transistors at ss_hot, +0.095% against +0.090% at ff_hot), but its
-tail decays more slowly after that (+0.060% against +0.048% at 80 ns at
-ss_hot, +0.052% against +0.032% at ff_hot). At tt and the cold corners the
-transistors' tail at 60 ns lies lower than the model's (+0.002% against
-+0.016% at tt, -0.022% against +0.001% at ss_cold, -0.037% against -0.019% at
-ff_cold), and at tt the model rings less at 20 to 40 ns because its
-first-order stages have no mirror pole. Since the tail lies close to the 0.03%
-band, a difference of 0.01% in it moves the crossing by tens of ns. The row is
-met at ss_cold and missed at the other four corners (design failures, items 19
-and 24).
+The agreement at each corner is given below. From 60 ns on the model's tail
+lies within 0.01% of the step of the transistors' at every corner but ss_hot
+(-0.023% against -0.022% at 60 ns at ss_cold, -0.030% against -0.037% at
+ff_cold, +0.084% against +0.090% at ff_hot, and +0.050% against +0.092% at
+ss_hot). Its main response rings less: at tt, ss_cold, ss_hot and ff_cold the
+transistors undershoot by 0.2 to 0.9% of the step at 26 to 42 ns and the
+model by at most 0.09%, so at tt the transistors enter the 0.03% band from
+below at 39.2 ns and the model from above at 37.6 ns, and the model's peak is
+0.9 to 2.0% of the step lower. In the blocks bench OTA1's transconductance lags by 17 degrees at
+31.6 MHz and 42 degrees at 79 MHz at tt, a mirror pole that the model's three
+poles leave out. The row is met at every corner, with the least margin at
+ss_cold (13.3%) and ff_hot (12.4%) (design failures, items 19 and 26).
 
 .. list-table::
    :header-rows: 1
@@ -888,38 +903,38 @@ and 24).
    * - tt
      - 4
      - 39.2
-     - 32.6
-     - 16.9
+     - 37.6
+     - 3.9
      - 16.0
-     - 15.8
+     - 14.0
    * - ss_cold
      - 4
      - 45.7
-     - 40.9
-     - 10.6
+     - 51.8
+     - 13.3
      - 18.1
-     - 18.0
+     - 16.1
    * - ss_hot
      - 4
      - 96.6
-     - 114.4
-     - 18.3
+     - 89.1
+     - 7.8
      - 16.0
-     - 15.9
+     - 14.0
    * - ff_cold
      - 4
      - 66.6
-     - 48.3
-     - 27.5
+     - 60.1
+     - 9.8
      - 15.5
-     - 15.6
+     - 13.8
    * - ff_hot
      - 4
      - 81.4
-     - 97.6
-     - 19.9
+     - 91.5
+     - 12.4
      - 12.7
-     - 13.6
+     - 11.8
 
 A slow ramp of 1000 conversions over the input range, 0.5 to 1.3 V, runs on
 the model at each corner (``make ramp``), with the decisions of an ideal 1.5-bit
@@ -977,8 +992,10 @@ corners.
 
 A planted circuit fault, OTA2's load mirror drawn at the kit's minimum length,
 moves the model as it moves the transistors. In a run of the model bench at tt
-on a patched copy, g2 rose from 0.83 to 20.9 uS, the production code fell from
-4 to 0, and the model's settling time fell from 37.2 to 30.3 ns. The fault is
+on a patched copy of this revision (``signoff sim``, extracted core), the
+blocks bench's g2 rose from 0.82 to 19.0 uS, the production code fell from 4
+to 0, and the model's settling time rose from 37.6 to 59.2 ns, against 39.2 to
+42.5 ns on the transistors. The fault is
 caught by the dc_gain row (70.5 dB at ff_hot). The residue transfer and its deviation from the line are plotted
 below.
 
@@ -1170,6 +1187,5 @@ figures.
 * gain_error: 0.282% at ff_hot, 0.103% at ss_hot, 0.073% at tt, 0.070% at ff_cold, 0.037% at ss_cold, extracted core; at tt most of it is the reset's: x is sampled before the slow path has settled the kick of the next input and the last residue, and with phase 1 at 247.5 ns in a bound the settled gain error read -0.005% against -0.071%; a switch that tied x to VCMX early in phase 1 read 0.035% at tt and was left out, as it worsened model_agreement; GMO's input capacitance seen through the cascode's finite isolation was the earlier reading, and the drawn coupling from oo and fo to vout was cut without effect; the settled gain also depends on the residue before it, 0.072% at tt in the bench's order and 0.080% with its inputs reversed (design failures, items 16, 24 and 25)
 * function: 2.04% at ff_hot, 1.42% at ss_hot, 0.99% at ff_cold, 0.52% at ss_cold, 0.51% at tt, extracted core; after an input below or above the range v2 winds up and OTA2 brings it back through the slow path, and the clipped output kicks vb and vbc; ideal bounds on v1 and v2 left 0.58% at ff_hot (design failures, items 14 and 20)
 * powerup: 2.02% at ff_hot, 1.40% at ss_hot, 1.00% at ff_cold, 0.46% at tt, 0.41% at ss_cold, extracted core; the out-of-range conversions after the supply ramp wind v2 up as in the function row
-* model_agreement: 27.5% at ff_cold, 19.9% at ff_hot, 18.3% at ss_hot, 16.9% at tt, 10.6% at ss_cold, extracted core; the model's first-order stages ring less than the transistors' in the main response, and its tail differs by hundredths of a percent of the step, which moves the 0.03% crossing by tens of ns (design failures, items 19 and 24)
 * error_budget: the measured shares of the error budget add to 0.108% of full scale at tt, 0.119% at ss_hot, 0.129% at ff_cold and 0.324% at ff_hot, against 0.1%, and to 0.089% at ss_cold; the static gain error, the settling at ff_cold and ff_hot and the capacitor mismatch (0.0307%) exceed their shares (datasheet, section 8)
 * crossing_ff_hot_high_rc: headroom -36.7 mV at ff, 125 C, 1.7 V with high resistors and capacitors (GMF's and GMO's output cascodes at a 0.5 V output), a run outside CI on the first circuit; the poly level shift follows the resistor corner, and no single value also keeps GMO's pair saturated at ss with low resistors (design failures, item 18)

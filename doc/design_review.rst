@@ -469,3 +469,10 @@ in the same form.
        item 25)
      - row function_spread
      - met, 0.095%
+   * - U3
+     - With CC the model settled 16.9% from the transistors at tt
+     - medium
+     - next stage's capacitor off vout in phase 1; transconductances at 10 MHz
+       (failures, item 26)
+     - row model_agreement
+     - met, 3.9%

@@ -356,8 +356,8 @@ both crossings. The case stays listed on the pending list as
 crossing_ff_hot_high_rc. A shift that tracks the devices (a current of the
 form V/R through the same poly) is the fix that was not built.
 
-19. Model agreement at the cold and slow corners (open)
-=======================================================
+19. Model agreement at the cold and slow corners
+================================================
 
 The model bench compares the 0.03% settling time of the stage model with the
 transistors' at the same corner and trim code. The tail that sets the
@@ -394,7 +394,7 @@ node's leakage (item 23), which the model does not have. With that leakage
 balanced, the sign-off run reads 13.1% at tt, 2.5% at ss_cold, 21.4% at ss_hot,
 29.2% at ff_cold and 15.5% at ff_hot. The model's tail at 60 ns now lies within
 0.004% of the transistors' at both hot corners, but decays more slowly after
-it.
+it. Item 26 brought the row within its limit at every corner.
 
 20. Output offset from the charge of S_fb
 =========================================
@@ -785,3 +785,67 @@ A change that worsens a listed miss's figure by over a tenth is left out, so
 the cells went back. The commits "Attempt: hold x on VCMX ..." and "Leave the
 x hold out ..." keep the attempt. It can come back once the model follows the
 reset of the transistors.
+
+
+26. The model's reset and its transconductances' band
+======================================================
+
+Once CC was added (item 24), the model bench at tt read 32.6 ns against the
+transistors' 39.2 ns at code 4, 16.9% apart against the limit of 15%, where it
+had read 13.1% before. The row was missed at four corners already, so the miss
+at tt gated nothing. The model's internal nodes were read beside the
+transistors' (copies of the model bench's step deck and of the model's
+testbench under build/, not committed), and two differences showed.
+
+* The model kept the next stage's 1 pF on vout in phase 1. The blocks bench
+  fits CL with that capacitor on vout, but the benches hold it at 0.85 V in
+  phase 1 and put it on vout in phase 2 only. So as S_fb closed, x and vout
+  joined 340 mV above VCMX in the model against a peak of 187 mV on the
+  transistors, v1 ran to 72 mV against 33 mV, and v2 ended phase 1 59.8 mV
+  above its phase-2 level against 49.1 mV. The CC lay-on came on top of that
+  reset. A copy of the model with v2 alone moved by the 10.7 mV at the start
+  of phase 2 settled in 55.4 ns, so the crossing turned on it.
+* The model's main response rang less. At tt the transistors' error fell
+  through zero at 26 ns to -0.27% of the step at 30 ns and entered the band
+  from below. In the blocks bench's ports OTA2's and GMF's transconductances
+  fall by about a tenth from 1 kHz to 10 MHz at every corner (128.1 to 115.7
+  uS and 2834 to 2569 uS at tt), because their shared reference vb follows v1
+  (it moved 4 to 5 mV while v1 swung 33 to 56 mV in the step). The model took
+  them at 1 kHz, so its inner path carried too much of the main response.
+  OTA1's transconductance also lags, by 17 degrees at 31.6 MHz and 42 degrees
+  at 79 MHz, from its mirror pole, for which the model's three poles have no
+  room. In a copy of the model a 0.5 ns lag on OTA1's current reproduced the
+  undershoot (-0.19% at 30 ns) and settled in 39.9 ns at tt, but it adds a
+  pole, its time constant is not a bench figure, and it read 20.2% at ff_cold.
+  It is not built.
+
+Two attempts were made, each run as the model bench at all five corners on
+the cells of this revision (``signoff sim signoff/elacas.toml model``,
+extracted core):
+
+1. The next stage's capacitor held off vout while the next stage is held. CN
+   is measured on a unit of its own in the blocks bench, and the model's
+   testbenches close the next stage's switch while a reference switch is
+   closed, which is phi2's high time with the benches' clocks. It read 22.8%
+   at tt, 0.1% at ss_cold, 13.9% at ss_hot, 18.7% at ff_cold and 8.5% at
+   ff_hot. x's kick now read 186 mV and v2 ended phase 1 3 mV from the
+   transistors' level, but without the ringing the model reached the band at
+   30.3 ns at tt.
+2. Attempt 1 with every transconductance taken at 10 MHz, where the blocks
+   bench already reads the inner capacitances, and each inner stage's
+   conductance scaled with its gm, so that its gain at 1 kHz stays. It reads
+   3.9% at tt, 13.3% at ss_cold, 7.8% at ss_hot, 9.8% at ff_cold and 12.4% at
+   ff_hot, and is kept.
+
+The band moves the figures. Copies of the model on the saved parameters of
+attempt 1 read, with every transconductance at 3 MHz, 16.3% at tt and 16.8%
+at ff_cold, and at 30 MHz 1.9% at tt and 15.4% at ff_hot. C1 taken in the
+loop at 10 MHz instead of held read 19.5% at tt, and C2 with OTA3's Miller
+term 18.1% at tt and 61.6% at ff_cold.
+
+The row is met at every corner, with the least margin at ss_cold and ff_hot.
+The figures agree for a different shape. At tt, ss_cold, ss_hot and ff_cold
+the transistors undershoot by 0.2 to 0.9% of the step at 26 to 42 ns and the
+model by at most 0.09%, and the model's peak is 0.9 to 2.0% of the step
+lower. At tt the model enters the band from above at 37.6 ns and the
+transistors from below at 39.2 ns.

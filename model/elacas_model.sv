@@ -8,16 +8,17 @@ module elacas_model #(
     // Defaults: the model bench at tt, code 4, with the blocks bench at 1.3 V
     // (signoff sim of the model bench at tt on the extracted core).
 
-    // stages (S, F)
-    parameter real GM1   = 125.831e-6,
-    parameter real G1    = 0.788722e-6,
+    // stages (S, F): transconductances at 10 MHz, each inner stage's
+    // conductance set for its gain at 1 kHz
+    parameter real GM1   = 126.266e-6,
+    parameter real G1    = 0.791449e-6,
     parameter real C1    = 0.379751e-12,
-    parameter real GM2   = 128.14e-6,
-    parameter real G2    = 0.822411e-6,
+    parameter real GM2   = 115.665e-6,
+    parameter real G2    = 0.742346e-6,
     parameter real C2    = 1.38427e-12,
-    parameter real GM3   = 709.29e-6,
-    parameter real GMF   = 2834.12e-6,
-    parameter real GMO   = 5308.36e-6,
+    parameter real GM3   = 701.353e-6,
+    parameter real GMF   = 2568.82e-6,
+    parameter real GMO   = 5366.93e-6,
 
     // output conductance at 0.5, 0.7, 0.9, 1.1 and 1.3 V (S)
     parameter real GL05  = 75.8846e-6,
@@ -26,14 +27,14 @@ module elacas_model #(
     parameter real GL11  = 69.535e-6,
     parameter real GL13  = 82.8903e-6,
 
-    // capacitors (F)
+    // capacitors (F): CL with CC and the next stage's CN on vout
     parameter real CS    = 0.999824e-12,
     parameter real CF    = 0.49971e-12,
     parameter real CX    = 0.595096e-12,
-    parameter real CL    = 2.24727e-12,
+    parameter real CL    = 2.25262e-12,
     parameter real CB    = 25e-15,
     parameter real CC    = 99.4e-15,
-    parameter real CN    = 0.99e-12,
+    parameter real CN    = 0.999939e-12,
 
     // output level of the extraction, where the stage currents balance, and
     // v2 at that level (V)
@@ -218,8 +219,8 @@ module elacas_model #(
     // Integration
     // -------------------------------------------------------------------------
     // Forward Euler at STEP. The fastest loop, the unity-gain reset, has a time
-    // constant near 0.6 ns. Halving STEP from 10 ps moved the tt step's
-    // settling time by 0.05%.
+    // constant near 0.5 ns. Halving STEP from 10 ps moved the tt step's
+    // settling time by 0.04%.
 
     always #(STEP) begin
         if (!started) begin

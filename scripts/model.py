@@ -204,11 +204,22 @@ def fit_load(f, gain, params, beta):
 def model_parameters(blocks, gains, wires, f, gain, code):
     """Model parameters in SI units from the block figures at one corner and code.
 
+    The transconductances are those at 10 MHz, in the main response's band.
+    OTA2 and GMF share the reference vb, which follows v1 above a few MHz, so
+    their transconductances there lie about a tenth below their 1 kHz values;
+    taken at 1 kHz, the model's inner path carried too much of the main
+    response. Each inner stage's conductance is scaled with its gm, so that
+    the stage keeps its gain at 1 kHz.
+
     C1 and C2 are the inner nodes' capacitances with their neighbours held.
     In the closed loop's slow tail vout barely moves, so OTA3's Miller term on
     v2, which the blocks bench's in-loop c2_pf holds, is absent there. With
     c2_pf the model's residual overshoot at tt stood 3.5 codes above the
     transistors', with c2_held_pf 1.5 codes.
+
+    CN, the next stage's capacitor, comes from a unit of its own. CL is
+    fitted with it on vout, and the model takes it off vout while the next
+    stage is held, as the benches do.
 
     Cf is the one that gives the closed-loop gain of the blocks bench, so it
     holds the amplifier's own coupling from vout to x. The output conductance

@@ -216,7 +216,7 @@ def point_folder(tmp_path, blocks="model_blocks.log", gain="model_gain.log", row
 
 def test_point_parameters(tmp_path):
     params, extra = plan.point_parameters(point_folder(tmp_path), 4, WIRES)
-    assert params["GM3"] == pytest.approx(700e-6)
+    assert params["GM3"] == pytest.approx(693e-6)  # the case log's gm3 at 10 MHz
     assert params["GL13"] == pytest.approx(60e-6)
     assert extra["cl_held_pf"] == pytest.approx(2 - params["CF"] * 1e12)
 

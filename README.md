@@ -73,7 +73,7 @@ and ff_hot, passes in signoff/elacas_core.toml.
 | gain_error | at most 0.05 | % | 0.07258 | 0.28182 | ff_hot | missed on the schematic |
 | offset_sigma | at most 5 | mV | 1.91 | 1.9102 | tt, sigma of 30 samples | met on the schematic |
 | supply_current | at most 1.4 | mA | 1.392 | 1.3918 | tt | met on the schematic |
-| model_agreement | at most 15 | % | 16.95 | 27.512 | ff_cold | missed on the schematic |
+| model_agreement | at most 15 | % | 3.946 | 13.28 | ss_cold | met on the schematic |
 | function_typical | at most 0.1 | % | 0.06822 | 0.068223 | tt | met on the schematic |
 | function | at most 0.1 | % | 0.5052 | 2.0392 | ff_hot | missed on the schematic |
 | reset_phase_margin | at least 45 | deg | 74.05 | 70.857 | ff_hot | met on the schematic |
@@ -150,6 +150,17 @@ ties x to VCMX for the first 5 ns of phase 1 read 0.027 and 0.048%. Built on
 transistors with a delay line in elacas_ctrl, it met the gain_error row at tt
 (0.035%), but it worsened model_agreement by over a tenth, so it was left out
 (design failures, item 25).
+
+model_agreement is met at every corner in the sign-off run of the table
+above: the model's 0.03% settling time lies 3.9% from the extracted
+transistors' at tt and at most 13.3% from them, at ss_cold. The model holds
+the next stage's capacitor off vout in phase 1, as the benches do, and takes
+its transconductances at 10 MHz, where OTA2's and GMF's lie about a tenth
+below their 1 kHz values because their shared reference vb follows v1. Its
+main response still rings less than the transistors', since OTA1's mirror
+pole lies outside its three poles, so at tt it enters the 0.03% band from
+above and the transistors from below (datasheet, section 6; design failures,
+item 26).
 
 The noise figure is an estimate from .noise of the two static phases, 1 kHz to
 100 GHz, plus kT/C, not a periodic noise analysis. The reset stores the
