@@ -69,15 +69,33 @@ def test_read_blocks_figures():
     assert figures["gain_cl"] == 2.0004
 
 
-@pytest.mark.parametrize("name, message", [
-    ("model_blocks_missing.log", "0 lines of 'gain_cl"),
-    ("model_blocks_garbled.log", "gmo_us is '5.4e-3x'"),
-    ("model_blocks_nan.log", "c2_held_pf is nan"),
-    ("model_blocks_twice.log", "2 lines of 'gm3_us"),
+# Each bad blocks log is the good case log with one defect, made here, so that
+# it carries every other figure and fails for its own defect alone.
+BAD_BLOCKS = {
+    "missing": ("gain_cl = 2.0004\n", ""),
+    "garbled": ("gmo_us = 5400\n", "gmo_us = 5.4e-3x\n"),
+    "nan": ("c2_held_pf = 1.6\n", "c2_held_pf = nan\n"),
+    "twice": ("gm3_us = 700\n", "gm3_us = 700\ngm3_us = 710\n"),
+}
+
+
+def bad_blocks_log(defect):
+    """The blocks case log with one defect of BAD_BLOCKS."""
+    good = (CASES / "model_blocks.log").read_text()
+    old, new = BAD_BLOCKS[defect]
+    assert good.count(old) == 1, f"{old!r} is not once in the case log"
+    return good.replace(old, new)
+
+
+@pytest.mark.parametrize("defect, message", [
+    ("missing", "0 lines of 'gain_cl"),
+    ("garbled", "gmo_us is '5.4e-3x'"),
+    ("nan", "c2_held_pf is nan"),
+    ("twice", "2 lines of 'gm3_us"),
 ])
-def test_read_blocks_figures_fails(name, message):
+def test_read_blocks_figures_fails(defect, message):
     with pytest.raises(ModelError, match=re.escape(message)):
-        model.read_figures((CASES / name).read_text(), model.BLOCK_FIGURES, name)
+        model.read_figures(bad_blocks_log(defect), model.BLOCK_FIGURES, defect)
 
 
 def test_read_wires():
@@ -180,6 +198,7 @@ def test_crossover_fails_without_a_crossing():
     ("gmf_10mhz_us", -2610.0, "gmf_10mhz_us is -2610"),
     ("cn_pf", 0.0, "next stage's capacitor"),
     ("cn_pf", 2.5, "does not hold CN and CC"),
+    ("i3_min_ua", 5.0, "i3 limits"),
 ])
 def test_parameters_fail_on_a_bad_figure(name, value, message):
     blocks = model.read_figures((CASES / "model_blocks.log").read_text(), model.BLOCK_FIGURES, "case")
@@ -187,15 +206,6 @@ def test_parameters_fail_on_a_bad_figure(name, value, message):
     blocks[name] = value
     f = np.logspace(4, 9, 101)
     with pytest.raises(ModelError, match=re.escape(message)):
-        model.model_parameters(blocks, gains, WIRES, f, known_loop(stand_in(), 2e-12, f), 4)
-
-
-def test_limits_on_one_side_fail():
-    blocks = model.read_figures((CASES / "model_blocks.log").read_text(), model.BLOCK_FIGURES, "case")
-    gains = model.read_figures((CASES / "model_gain.log").read_text(), model.GAIN_FIGURES, "case")
-    blocks["i3_min_ua"] = 5
-    f = np.logspace(4, 9, 101)
-    with pytest.raises(ModelError):
         model.model_parameters(blocks, gains, WIRES, f, known_loop(stand_in(), 2e-12, f), 4)
 
 

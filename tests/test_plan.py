@@ -15,6 +15,9 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import model  # noqa: E402
 import plan  # noqa: E402
 from measure import MeasureError  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from test_model import bad_blocks_log  # noqa: E402
 from model import ModelError  # noqa: E402
 from plan import PlanError  # noqa: E402
 
@@ -197,13 +200,14 @@ def test_check_point_fails(tmp_path, name):
         plan.check_point(tmp_path, 27, 1.8)
 
 
-def point_folder(tmp_path, blocks="model_blocks.log", gain="model_gain.log", rows=101):
-    """A code's folder with the model bench's case logs and a known loop."""
+def point_folder(tmp_path, blocks=None, gain="model_gain.log", rows=101):
+    """A code's folder with the model bench's case logs and a known loop;
+    blocks, when given, is the text of the blocks log instead of the case's."""
     runs = tmp_path / "c4"
     runs.mkdir()
-    for name, source in (("blocks.log", blocks), ("gain.log", gain)):
-        if source:
-            (runs / name).write_text((CASES / source).read_text())
+    (runs / "blocks.log").write_text(blocks if blocks is not None else (CASES / "model_blocks.log").read_text())
+    if gain:
+        (runs / "gain.log").write_text((CASES / gain).read_text())
     f = np.logspace(4, 9, rows)
     stages = {"GM1": 120e-6, "G1": 0.8e-6, "C1": 0.4e-12, "GM2": 130e-6, "G2": 0.9e-6, "C2": 1.6e-12,
               "GM3": 700e-6, "GMF": 2900e-6, "GMO": 5400e-6}
@@ -221,7 +225,7 @@ def test_point_parameters(tmp_path):
     assert extra["cl_held_pf"] == pytest.approx(2 - params["CF"] * 1e12)
 
 
-@pytest.mark.parametrize("changes", [{"blocks": "model_blocks_garbled.log"}, {"blocks": "model_blocks_missing.log"},
+@pytest.mark.parametrize("changes", [{"blocks": bad_blocks_log("garbled")}, {"blocks": bad_blocks_log("missing")},
                                      {"gain": None}, {"rows": 20}])
 def test_point_parameters_fail(tmp_path, changes):
     with pytest.raises((PlanError, ModelError, MeasureError)):
